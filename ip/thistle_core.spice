@@ -1,0 +1,242 @@
+* SWITCH DRIVER
+* Every device here has vdd across it in one state or in power-down, so all
+* are at L = 1 um or stacked, and narrow since no edge needs to be fast.
+.subckt thistle_core_driver vdd vss in pdb on onb
+xn1 onb in stack vss sg13_hv_nmos w=2u l=1u       ; nand with pdb, so power-down sends the leg to vss
+xn2 stack pdb vss vss sg13_hv_nmos w=2u l=1u
+xp1 onb in vdd vdd sg13_hv_pmos w=2u l=1u         ; drives 0.3 pF of vss-side gate in about 50 ns
+xp2 onb pdb vdd vdd sg13_hv_pmos w=2u l=1u
+xn3 on onb vss vss sg13_hv_nmos w=2u l=1u         ; drives 0.6 pF of vref-side gate in about 50 ns
+xp3 on onb vdd vdd sg13_hv_pmos w=4u l=1u
+c1 stack vss 1f                                   ; estimated wiring
+c2 onb vss 20f
+c3 on vss 20f
+.ends thistle_core_driver
+
+* BIT SWITCH
+* The NMOS carries the leg at vref = 1.2 V; the PMOS halves of the gates take
+* over only for a reference above about 1.8 V.
+.subckt thistle_core_switch vdd vss ref ground node on onb
+xn1 ref on node vss sg13_hv_nmos w=180u l=0.6u ng=36     ; under 24 ohm at 3.0 V and -40 C with 1.8 V of drive
+xp1 ref onb node vdd sg13_hv_pmos w=10u l=0.6u ng=2
+xn2 node onb ground vss sg13_hv_nmos w=100u l=0.6u ng=20 ; within 5 ohm of the vref side at every corner
+xp2 node on ground vdd sg13_hv_pmos w=10u l=0.6u ng=2
+.ends thistle_core_switch
+
+* TRIM SWITCH
+* Selects the leg's switch node or vss for one calibration bit, under 1% of the 8R leg.
+.subckt thistle_core_trim_switch vdd vss ref node on onb
+xn1 ref on node vss sg13_hv_nmos w=4u l=0.6u
+xp1 ref onb node vdd sg13_hv_pmos w=2u l=0.6u
+xn2 node onb vss vss sg13_hv_nmos w=2u l=0.6u
+xp2 node on vss vdd sg13_hv_pmos w=2u l=0.6u
+.ends thistle_core_trim_switch
+
+* CALIBRATION LADDER
+* 5-bit R-2R in 4R units (96 kOhm), referenced to its leg's switch node, so
+* its output is word/32 of that node and follows the bit. The trim pins are
+* static and drive the switch gates directly, and power-down needs no gating
+* here because the reference node itself is then at vss.
+.subckt thistle_core_trim vdd vss ref out t0 t1 t2 t3 t4
+xn0 tb0 t0 vss vss sg13_hv_nmos w=0.5u l=1u      ; inverters for the complementary gates, leakage-limited
+xp0 tb0 t0 vdd vdd sg13_hv_pmos w=1u l=1u
+xn1 tb1 t1 vss vss sg13_hv_nmos w=0.5u l=1u
+xp1 tb1 t1 vdd vdd sg13_hv_pmos w=1u l=1u
+xn2 tb2 t2 vss vss sg13_hv_nmos w=0.5u l=1u
+xp2 tb2 t2 vdd vdd sg13_hv_pmos w=1u l=1u
+xn3 tb3 t3 vss vss sg13_hv_nmos w=0.5u l=1u
+xp3 tb3 t3 vdd vdd sg13_hv_pmos w=1u l=1u
+xn4 tb4 t4 vss vss sg13_hv_nmos w=0.5u l=1u
+xp4 tb4 t4 vdd vdd sg13_hv_pmos w=1u l=1u
+
+xswitch0 vdd vss ref s0 t0 tb0 thistle_core_trim_switch
+xswitch1 vdd vss ref s1 t1 tb1 thistle_core_trim_switch
+xswitch2 vdd vss ref s2 t2 tb2 thistle_core_trim_switch
+xswitch3 vdd vss ref s3 t3 tb3 thistle_core_trim_switch
+xswitch4 vdd vss ref s4 t4 tb4 thistle_core_trim_switch
+xdummy vdd vss ref st vss vdd thistle_core_trim_switch   ; termination switch, always to vss
+
+* 2R legs as two units each
+xrt1 st ht vss rppd w=0.5u l=188.77u
+xrt2 ht q0 vss rppd w=0.5u l=188.77u
+xrl0a s0 h0 vss rppd w=0.5u l=188.77u
+xrl0b h0 q0 vss rppd w=0.5u l=188.77u
+xrl1a s1 h1 vss rppd w=0.5u l=188.77u
+xrl1b h1 q1 vss rppd w=0.5u l=188.77u
+xrl2a s2 h2 vss rppd w=0.5u l=188.77u
+xrl2b h2 q2 vss rppd w=0.5u l=188.77u
+xrl3a s3 h3 vss rppd w=0.5u l=188.77u
+xrl3b h3 q3 vss rppd w=0.5u l=188.77u
+xrl4a s4 h4 vss rppd w=0.5u l=188.77u
+xrl4b h4 out vss rppd w=0.5u l=188.77u
+
+* series units
+xrs0 q0 q1 vss rppd w=0.5u l=188.77u
+xrs1 q1 q2 vss rppd w=0.5u l=188.77u
+xrs2 q2 q3 vss rppd w=0.5u l=188.77u
+xrs3 q3 out vss rppd w=0.5u l=188.77u
+
+c1 q0 vss 5f                                      ; estimated wiring
+c2 q1 vss 5f
+c3 q2 vss 5f
+c4 q3 vss 5f
+c5 out vss 5f
+c6 tb0 vss 2f
+c7 tb1 vss 2f
+c8 tb2 vss 2f
+c9 tb3 vss 2f
+c10 tb4 vss 2f
+.ends thistle_core_trim
+
+* CORE
+.subckt thistle_core vdd vss vref ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
++ trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4
+
+* estimated routes
+* vref and the ladder's vss are star-routed, 0.5 ohm shared and 2 ohm a branch,
+* and each leg has 1 ohm from its switch to its resistor.
+rvref vref vrefs 0.5
+rvss vss vsss 0.5
+rvref0 vrefs vref0 2
+rvref1 vrefs vref1 2
+rvref2 vrefs vref2 2
+rvref3 vrefs vref3 2
+rvref4 vrefs vref4 2
+rvref5 vrefs vref5 2
+rvref6 vrefs vref6 2
+rvref7 vrefs vref7 2
+rvref8 vrefs vref8 2
+rvref9 vrefs vref9 2
+rvreft vrefs vreft 2
+rvss0 vsss vss0 2
+rvss1 vsss vss1 2
+rvss2 vsss vss2 2
+rvss3 vsss vss3 2
+rvss4 vsss vss4 2
+rvss5 vsss vss5 2
+rvss6 vsss vss6 2
+rvss7 vsss vss7 2
+rvss8 vsss vss8 2
+rvss9 vsss vss9 2
+rvsst vsss vsst 2
+rleg0 w0 s0 1
+rleg1 w1 s1 1
+rleg2 w2 s2 1
+rleg3 w3 s3 1
+rleg4 w4 s4 1
+rleg5 w5 s5 1
+rleg6 w6 s6 1
+rleg7 w7 s7 1
+rleg8 w8 s8 1
+rleg9 w9 s9 1
+rlegt wt st 1
+
+* drivers
+xpdn pdb pd vss vss sg13_hv_nmos w=1u l=1u        ; shared pd inverter, leakage-limited
+xpdp pdb pd vdd vdd sg13_hv_pmos w=2u l=1u
+cpdb pdb vss 50f                                  ; estimated wiring
+xdrive0 vdd vss code0 pdb on0 onb0 thistle_core_driver
+xdrive1 vdd vss code1 pdb on1 onb1 thistle_core_driver
+xdrive2 vdd vss code2 pdb on2 onb2 thistle_core_driver
+xdrive3 vdd vss code3 pdb on3 onb3 thistle_core_driver
+xdrive4 vdd vss code4 pdb on4 onb4 thistle_core_driver
+xdrive5 vdd vss code5 pdb on5 onb5 thistle_core_driver
+xdrive6 vdd vss code6 pdb on6 onb6 thistle_core_driver
+xdrive7 vdd vss code7 pdb on7 onb7 thistle_core_driver
+xdrive8 vdd vss code8 pdb on8 onb8 thistle_core_driver
+xdrive9 vdd vss code9 pdb on9 onb9 thistle_core_driver
+
+* bit switches
+xswitch0 vdd vss vref0 vss0 w0 on0 onb0 thistle_core_switch
+xswitch1 vdd vss vref1 vss1 w1 on1 onb1 thistle_core_switch
+xswitch2 vdd vss vref2 vss2 w2 on2 onb2 thistle_core_switch
+xswitch3 vdd vss vref3 vss3 w3 on3 onb3 thistle_core_switch
+xswitch4 vdd vss vref4 vss4 w4 on4 onb4 thistle_core_switch
+xswitch5 vdd vss vref5 vss5 w5 on5 onb5 thistle_core_switch
+xswitch6 vdd vss vref6 vss6 w6 on6 onb6 thistle_core_switch
+xswitch7 vdd vss vref7 vss7 w7 on7 onb7 thistle_core_switch
+xswitch8 vdd vss vref8 vss8 w8 on8 onb8 thistle_core_switch
+xswitch9 vdd vss vref9 vss9 w9 on9 onb9 thistle_core_switch
+xdummy vdd vss vreft vsst wt vss vdd thistle_core_switch   ; termination switch, always to vss
+
+* MAIN LADDER
+* Every length comes from scripts/ladder_lengths.tcl (make lengths), a nodal
+* solution of the whole array with the kit's rppd length formula and heads.
+* R is one unit, w = 1 um for 0.2% matching at a quarter of the w = 2 um area.
+xrt1 st ht vss rppd w=1u l=93.145u
+xrt2 ht n0 vss rppd w=1u l=93.145u
+xrl0a s0 h0 vss rppd w=1u l=93.145u
+xrl0b h0 n0 vss rppd w=1u l=93.145u
+xrl1a s1 h1 vss rppd w=1u l=93.145u
+xrl1b h1 n1 vss rppd w=1u l=93.145u
+xrl2a s2 h2 vss rppd w=1u l=93.145u
+xrl2b h2 n2 vss rppd w=1u l=93.145u
+xrl3a s3 h3 vss rppd w=1u l=93.145u
+xrl3b h3 n3 vss rppd w=1u l=93.145u
+xrl4a s4 h4 vss rppd w=1u l=93.145u
+xrl4b h4 n4 vss rppd w=1u l=93.145u
+xrl5a s5 h5 vss rppd w=1u l=93.145u
+xrl5b h5 n5 vss rppd w=1u l=93.145u
+
+* trimmed legs, split at their midpoints
+xrl6a s6 m6 vss rppd w=1u l=93.145u
+xrl6b m6 n6 vss rppd w=1u l=93.145u
+xrl7a s7 m7 vss rppd w=1u l=93.145u
+xrl7b m7 n7 vss rppd w=1u l=93.145u
+xrl8a s8 m8 vss rppd w=1u l=93.145u
+xrl8b m8 n8 vss rppd w=1u l=93.145u
+xrl9a s9 m9 vss rppd w=1u l=93.145u
+xrl9b m9 ladder vss rppd w=1u l=93.145u
+
+* series resistors
+* Those above nodes 6, 7 and 8 are shortened to absorb the trimmed legs'
+* extra conductance, so that every bit is binary at word 16.
+xrs0 n0 n1 vss rppd w=1u l=93.145u
+xrs1 n1 n2 vss rppd w=1u l=93.145u
+xrs2 n2 n3 vss rppd w=1u l=93.145u
+xrs3 n3 n4 vss rppd w=1u l=93.145u
+xrs4 n4 n5 vss rppd w=1u l=93.145u
+xrs5 n5 n6 vss rppd w=1u l=93.145u
+xrs6 n6 n7 vss rppd w=1u l=90.225u
+xrs7 n7 n8 vss rppd w=1u l=90.225u
+xrs8 n8 ladder vss rppd w=1u l=90.97u
+
+* CALIBRATION
+* Rx = attenuator + 4R ladder output = 7R, 15R, 31R, 63R for a 0.25 LSB step;
+* the attenuators carry no precision, so w = 0.5 um and folded.
+xtrim6 vdd vss s6 c6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 thistle_core_trim
+xtrim7 vdd vss s7 c7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 thistle_core_trim
+xtrim8 vdd vss s8 c8 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 thistle_core_trim
+xtrim9 vdd vss s9 c9 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core_trim
+xra6 c6 m6 vss rppd w=0.5u l=141.51u                ; 3R
+xra7 c7 m7 vss rppd w=0.5u l=129.36u b=3            ; 11R
+xra8 c8 m8 vss rppd w=0.5u l=158.84u b=7            ; 27R
+xra9 c9 m9 vss rppd w=0.5u l=173.58u b=15           ; 59R
+
+* estimated wiring
+cn0 n0 vss 20f
+cn1 n1 vss 20f
+cn2 n2 vss 20f
+cn3 n3 vss 20f
+cn4 n4 vss 20f
+cn5 n5 vss 20f
+cn6 n6 vss 20f
+cn7 n7 vss 20f
+cn8 n8 vss 20f
+cladder ladder vss 60f
+cs0 s0 vss 30f
+cs1 s1 vss 30f
+cs2 s2 vss 30f
+cs3 s3 vss 30f
+cs4 s4 vss 30f
+cs5 s5 vss 30f
+cs6 s6 vss 30f
+cs7 s7 vss 30f
+cs8 s8 vss 30f
+cs9 s9 vss 30f
+cm6 m6 vss 10f
+cm7 m7 vss 10f
+cm8 m8 vss 10f
+cm9 m9 vss 10f
+.ends thistle_core
