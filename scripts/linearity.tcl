@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval linearity {
-    namespace export analyse profile weights
+    namespace export analyse bias_live profile screen transfer weights
 
     variable bits 10
     variable top_code 1023
@@ -236,4 +236,120 @@ proc linearity::weights {volts {first 8} {last 1015} {vref 1.2}} {
     dict create weights $weights \
         offset_mv [expr {1e3 * [lindex $solution 0] * $lsb}] \
         residual_lsb $residual
+}
+
+# SWEEP SCREEN
+
+proc linearity::Field {point key} {
+    if {![dict exists $point $key]} {
+        error "linearity: a swept point has no $key: {$point}"
+    }
+    set value [dict get $point $key]
+    if {![Finite $value]} {
+        error "linearity: a swept point has $key '$value', not a finite number: {$point}"
+    }
+    return $value
+}
+
+# Takes a list of swept points, each a dict of code, out and ladder (V) and
+# supply (A, either sign). Returns one {code reason} for every point whose
+# supply current exceeds supply_max or whose out departs from the buffer's
+# input by more than follow_max, in sweep order. A sweep that fell into a
+# false solution shows both.
+proc linearity::screen {points {supply_max 1e-3} {follow_max 10e-3}} {
+    foreach {name value} [list supply_max $supply_max follow_max $follow_max] {
+        if {![Finite $value] || $value <= 0} {
+            error "linearity: $name must be a positive number, got '$value'"
+        }
+    }
+    if {[catch {llength $points} count] || $count == 0} {
+        error "linearity: no swept points to screen"
+    }
+
+    set failures {}
+    foreach point $points {
+        if {[catch {dict size $point}]} {
+            error "linearity: a swept point is not a dict: '$point'"
+        }
+        set code [Field $point code]
+        set supply [Field $point supply]
+        set follow [expr {[Field $point out] - [Field $point ladder]}]
+        set reasons {}
+        if {abs($supply) > $supply_max} {
+            lappend reasons [format "supply %.3g A" $supply]
+        }
+        if {abs($follow) > $follow_max} {
+            lappend reasons [format "out - ladder %.3g V" $follow]
+        }
+        if {[llength $reasons]} {
+            lappend failures [list $code [join $reasons ", "]]
+        }
+    }
+    return $failures
+}
+
+# True when the bias current is at least fraction of its nominal value.
+proc linearity::bias_live {ibias nominal {fraction 0.8}} {
+    foreach {name value} [list ibias $ibias nominal $nominal fraction $fraction] {
+        if {![Finite $value]} {
+            error "linearity: $name is not a finite number: '$value'"
+        }
+    }
+    if {$nominal <= 0} {
+        error "linearity: nominal bias current must be positive, got $nominal"
+    }
+    expr {$ibias >= $fraction * $nominal}
+}
+
+# BUFFER TRANSFER
+
+# Maps each of levels (V) through a transfer swept at inputs (strictly
+# increasing, V) with outputs (V), by linear interpolation between the two
+# nearest swept inputs. A level outside the swept range fails.
+proc linearity::transfer {inputs outputs levels} {
+    if {[catch {llength $inputs} count] || [catch {llength $outputs} size] || [catch {llength $levels}]} {
+        error "linearity: the transfer and its levels must be lists"
+    }
+    if {$count < 2 || $count != $size} {
+        error "linearity: the transfer needs two or more inputs with one output each, got $count and $size"
+    }
+    foreach input $inputs output $outputs {
+        if {![Finite $input] || ![Finite $output]} {
+            error "linearity: the transfer has '$input' -> '$output', not finite numbers"
+        }
+    }
+    foreach lower [lrange $inputs 0 end-1] upper [lrange $inputs 1 end] {
+        if {$upper <= $lower} {
+            error "linearity: transfer inputs are not strictly increasing at $lower, $upper"
+        }
+    }
+
+    set first [lindex $inputs 0]
+    set last [lindex $inputs end]
+    set step [expr {($last - $first) / ($count - 1)}]
+    set mapped {}
+    foreach level $levels {
+        if {![Finite $level]} {
+            error "linearity: level '$level' is not a finite number"
+        }
+        if {$level < $first || $level > $last} {
+            error "linearity: level $level V is outside the swept transfer, $first to $last V"
+        }
+
+        # guess from a uniform grid, then walk to the bracketing pair
+        set index [expr {min($count - 2, int(($level - $first) / $step))}]
+        while {$index > 0 && [lindex $inputs $index] > $level} {
+            incr index -1
+        }
+        while {$index < $count - 2 && [lindex $inputs [expr {$index + 1}]] < $level} {
+            incr index
+        }
+
+        set x0 [lindex $inputs $index]
+        set x1 [lindex $inputs [expr {$index + 1}]]
+        set y0 [lindex $outputs $index]
+        set y1 [lindex $outputs [expr {$index + 1}]]
+        lappend mapped [expr {$y0 + ($level - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+    }
+    return $mapped
 }

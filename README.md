@@ -35,21 +35,28 @@ Each block is one hand-written SPICE file under ip/. thistle_dac only wires the 
 
 ## Results
 
-Figures are from ngspice on the schematic with estimated wire loads, at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). Each comes from `signoff run signoff/thistle.toml` unless the run column says otherwise.
+Figures are from ngspice on the schematic with estimated wire loads, at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The linearity figures come from `signoff sim signoff/thistle.toml linearity` (at tt with its 16 samples, then `--corner ss_cold,ff_hot`), and the others from `signoff run signoff/thistle.toml`. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| function, track_lsb | 1.0 LSB | 0.062 | 0.052 | 0.108 | signoff run |
-| wake, wake_us | 20 us | 1.70 | 2.11 | 1.44 | signoff run |
-| startup, start_us | 10 us | 0.73 | 0.94 | 0.95 | signoff run |
-| noise, noise_uv | 40 uV | 12.1 | no operating point | | `signoff sim ... noise --corner tt` |
-| phase margin, pm_deg | 55 deg | 71.5 | no operating point | | `signoff sim ... loop --corner tt` |
-| power-down current, ipd_ua | 1 uA | | | 0.020 | signoff run |
-| supply plus reference, iq_ua | 400 uA | 161 | | | `signoff sim ... current --corner tt` |
-| INL, DNL after calibration | 1.0, 0.75 LSB | open | open | open | |
-| model against transistors | 0.25 LSB | open | open | open | |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| INL after calibration, inl_lsb | 1.0 LSB | 0.062 | no operating point | 0.105 |
+| DNL after calibration, dnl_lsb | 0.75 LSB | 0.041 | no operating point | 0.038 |
+| smallest step, step_min_lsb | 0 LSB or more | 0.968 | no operating point | 0.962 |
+| INL, DNL on 16 mismatch samples at tt | 1.0, 0.75 LSB | 0.243, 0.354 | | |
+| function, track_lsb | 1.0 LSB | 0.062 | 0.052 | 0.108 |
+| noise, noise_uv | 40 uV | 12.1 | no operating point | 13.7 |
+| phase margin, pm_deg | 55 deg | 71.5 | no operating point | 67.4 |
+| wake, wake_us | 20 us | 1.70 | 2.11 | 1.44 |
+| startup, start_us | 10 us | 0.73 | 0.94 | 0.95 |
+| power-down current, ipd_ua | 1 uA | | | 0.020 |
+| supply plus reference, iq_ua | 400 uA | 161 | | |
+| model against transistors | 0.25 LSB | not built | not built | not built |
 
-The phase margin is the worst of codes 8 (88.8 deg), 512 (71.5 deg) and 1015 (71.8 deg). The supply current peaks at code 725 with every calibration ladder at word 11. In power-down at ff_hot the reference pin draws a further 0.029 uA. Rows still open are listed with their reasons in signoff/pending.
+Before calibration the 16 samples reach 0.749 LSB of INL and 1.24 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt and offset 0.008 mV, both printed and not held. The bit-9 switch reads 18.3 ohm on the vref side and 18.9 ohm on the vss side at tt, and 20.3 and 23.2 ohm at ff_hot.
+
+At ss_cold the beta multiplier's start-up has no DC operating point, so the benches that start from one (linearity, noise, loop) stop there. The transient benches ramp the supply and pass at ss_cold.
+
+At tt the phase margin is the worst of codes 8 (88.8 deg), 512 (71.5 deg) and 1015 (71.8 deg). The supply current peaks at code 725 with every calibration ladder at word 11. In power-down at ff_hot the reference pin draws a further 0.029 uA. Rows still open are listed with their reasons in signoff/pending.
 
 ## Using it
 
