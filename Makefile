@@ -8,7 +8,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: calibrate function
 
 calibrate:
-	$(SIGNOFF) sim signoff/thistle.toml linearity --corner $(CORNER)
+	$(SIGNOFF) sim signoff/thistle.toml linearity --corner $(CORNER) --samples 0
 
 function:
 	$(SIGNOFF) sim signoff/thistle.toml function --corner $(CORNER)
