@@ -34,57 +34,106 @@ if ibias_tran lt 0.8 * nominal_tran
   set live = 0
 end
 
-* EVERY CODE
-* Words at 16, then every calibration ladder at 11 and at 21, the words of its
-* highest reference current. Every swept point is checked, since a sweep can
-* fall into a false solution and keep it.
+* SWEEP SCREEN
+* A sweep can fall into a false solution and keep it, so every swept point must
+* stay within 5 mV of the ladder node and under 1 mA from vdd.
 setplot const
 let worst = 0
-let words = vector(3)
-let words[0] = 16
-let words[1] = 11
-let words[2] = 21
-let index = 0
+let code_worst = 0
 let bad_points = 0
-while index < 3
-  let word = words[index]
-  alter vword6 dc = $&word
-  alter vword7 dc = $&word
-  alter vword8 dc = $&word
-  alter vword9 dc = $&word
-  dc vcode 0 1023 1
-  let total = -(i(vsupply) + i(vrefsource))
-  let ibias = (v(xdut.xbias.rtop) - v(xdut.xbias.rbot)) * (-i(vreplica))
-  let nominal = 0.1965e-3 * v(kelvin) * (-i(vreplica))
-  let follow = abs(v(out) - v(xdut.ladder))
-  let bias_ratio = vecmin(ibias / nominal)
-  let follow_mv = vecmax(follow) * 1e3
-  let peak = vecmax(total)
-  let peak_ua = peak * 1e6
-  let code_peak = 0
-  let code_index = 0
-  while code_index < 1024
-    if total[code_index] eq peak
-      let code_peak = code_index
-    end
-    if follow[code_index] gt 5m or -i(vsupply)[code_index] gt 1m
-      let bad_points = bad_points + 1
-    end
-    let code_index = code_index + 1
+let high6 = 16
+let high7 = 16
+let high8 = 16
+let high9 = 16
+
+* EVERY CODE, WORDS 16
+dc vcode 0 1023 1
+let total = -(i(vsupply) + i(vrefsource))
+let ibias = (v(xdut.xbias.rtop) - v(xdut.xbias.rbot)) * (-i(vreplica))
+let nominal = 0.1965e-3 * v(kelvin) * (-i(vreplica))
+let follow = abs(v(out) - v(xdut.ladder))
+let supply = -i(vsupply)
+let bias_ratio = vecmin(ibias / nominal)
+let peak = vecmax(total)
+let index = 0
+while index < 1024
+  if total[index] eq peak
+    let code_worst = index
   end
-  echo "iq_ua_words$&word = $&peak_ua"
-  echo "iq_code_words$&word = $&code_peak"
-  echo "bias_ratio_words$&word = $&bias_ratio"
-  echo "follow_mv_words$&word = $&follow_mv"
-  if bias_ratio lt 0.8
-    set live = 0
+  if follow[index] gt 5m or supply[index] gt 1m
+    let bad_points = bad_points + 1
   end
-  if peak gt worst
-    let worst = peak
-  end
-  setplot const
   let index = index + 1
 end
+let peak_ua = peak * 1e6
+echo "iq_words16_ua = $&peak_ua"
+echo "iq_words16_code = $&code_worst"
+echo "bias_ratio_words16 = $&bias_ratio"
+if bias_ratio lt 0.8
+  set live = 0
+end
+let worst = peak
+setplot const
+
+* HIGHEST-CURRENT WORDS
+* Each calibration ladder in turn, the others at 16, at the code of the peak.
+alter vcode dc = $&code_worst
+foreach bit 6 7 8 9
+  dc vword$bit 0 31 1
+  let total = -(i(vsupply) + i(vrefsource))
+  let peak = vecmax(total)
+  let index = 0
+  while index < 32
+    if total[index] eq peak
+      let high$bit = index
+    end
+    let index = index + 1
+  end
+  setplot const
+  alter vword$bit dc = 16
+end
+echo "high_word6 = $&high6"
+echo "high_word7 = $&high7"
+echo "high_word8 = $&high8"
+echo "high_word9 = $&high9"
+
+* EVERY CODE, HIGHEST-CURRENT WORDS
+alter vword6 dc = $&high6
+alter vword7 dc = $&high7
+alter vword8 dc = $&high8
+alter vword9 dc = $&high9
+dc vcode 0 1023 1
+let total = -(i(vsupply) + i(vrefsource))
+let ibias = (v(xdut.xbias.rtop) - v(xdut.xbias.rbot)) * (-i(vreplica))
+let nominal = 0.1965e-3 * v(kelvin) * (-i(vreplica))
+let follow = abs(v(out) - v(xdut.ladder))
+let supply = -i(vsupply)
+let bias_ratio = vecmin(ibias / nominal)
+let peak = vecmax(total)
+let code_peak = 0
+let index = 0
+while index < 1024
+  if total[index] eq peak
+    let code_peak = index
+  end
+  if follow[index] gt 5m or supply[index] gt 1m
+    let bad_points = bad_points + 1
+  end
+  let index = index + 1
+end
+let peak_ua = peak * 1e6
+echo "iq_high_ua = $&peak_ua"
+echo "iq_high_code = $&code_peak"
+echo "bias_ratio_high = $&bias_ratio"
+if bias_ratio lt 0.8
+  set live = 0
+end
+if peak gt worst
+  let worst = peak
+end
+setplot const
+
+* FIGURE
 let iq = worst * 1e6
 echo "bad_points = $&bad_points"
 if $live = 1

@@ -36,7 +36,7 @@ The plan was reviewed before design work, and the first landed schematic was rev
      - The reference current peaks at alternating codes and at calibration words near 11 and 21.
      - medium
      - R = 24 kOhm and 96 kOhm calibration units.
-     - Bench current sweeps every code with words 16, 11 and 21 (161 uA at code 725 with words 11 at tt).
+     - Bench current sweeps every code with words 16, finds each calibration ladder's highest-current word at the peak code, and sweeps every code again with those words (161 uA at code 725 with words 5, 11, 0 and 11 at tt).
    * - R6
      - A typical leakage density under-estimated power-down current at ff, 3.6 V and 125 C.
      - high

@@ -56,7 +56,7 @@ Before calibration the 16 samples reach 0.749 LSB of INL and 1.24 LSB of DNL, so
 
 At ss_cold the beta multiplier's start-up has no DC operating point, so the benches that start from one (linearity, noise, loop) stop there. The transient benches ramp the supply and pass at ss_cold.
 
-At tt the phase margin is the worst of codes 8 (88.8 deg), 512 (71.5 deg) and 1015 (71.8 deg). The supply current peaks at code 725 with every calibration ladder at word 11. In power-down at ff_hot the reference pin draws a further 0.029 uA. Rows still open are listed with their reasons in signoff/pending.
+At tt the phase margin is the worst of codes 8 (88.8 deg), 512 (71.5 deg) and 1015 (71.8 deg). The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code. In power-down at ff_hot the reference pin draws a further 0.029 uA. Rows still open are listed with their reasons in signoff/pending.
 
 ## Using it
 
