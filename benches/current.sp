@@ -77,15 +77,26 @@ setplot const
 
 * HIGHEST-CURRENT WORDS
 * Each calibration ladder in turn, the others at 16, at the code of the peak.
+* These points are screened too, since a false solution would pick a wrong word.
 alter vcode dc = $&code_worst
 foreach bit 6 7 8 9
   dc vword$bit 0 31 1
   let total = -(i(vsupply) + i(vrefsource))
+  let follow = abs(v(out) - v(xdut.ladder))
+  let supply = -i(vsupply)
+  let ibias = (v(xdut.xbias.rtop) - v(xdut.xbias.rbot)) * (-i(vreplica))
+  let nominal = 0.1965e-3 * v(kelvin) * (-i(vreplica))
+  if vecmin(ibias / nominal) lt 0.8
+    set live = 0
+  end
   let peak = vecmax(total)
   let index = 0
   while index < 32
     if total[index] eq peak
       let high$bit = index
+    end
+    if follow[index] gt 5m or supply[index] gt 1m
+      let bad_points = bad_points + 1
     end
     let index = index + 1
   end

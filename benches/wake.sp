@@ -37,7 +37,6 @@ meas tran ibias_start when ibias=0.95*ibias_final cross=1 from=20u
 
 * SETTLING
 * The last crossing of either edge of the band is the time out entered it for good.
-let release = 20.005u
 let low_time = -1
 let high_time = 0
 meas tran release_time when v(pd)=v(half) fall=1
