@@ -11,15 +11,17 @@ xmout ibias pg vdd vdd sg13_hv_pmos w=8u l=4u    ; 1:1 copy into the buffer
 
 * NMOS PAIR AND RESISTOR
 xmn1 ng1 ng rbot vss sg13_hv_nmos w=80u l=1u ng=8    ; weak inversion at 5 uA
-xmn2 nd2 ng rtop vss sg13_hv_nmos w=80u l=1u ng=8 m=8    ; ratio 8 to xmn1, ln(8) sets the PTAT drop
+xmn2 nd2 ng rtop vss sg13_hv_nmos w=640u l=1u ng=64    ; ratio 8 to xmn1 as one device, ln(8) sets the PTAT drop
 xres rtop rbot vss rppd w=1u l=48u    ; 12.4 kOhm at tt, centres the corner spread on 4.65 uA
 xfoot rbot pdb vss vss sg13_hv_nmos w=20u l=1u    ; shared by both sources, so its drop cancels
 
 * CASCODES
-* Hold both pair drains near 0.3 V so that the pair current stops following vdd through xmn2's drain.
-xmpc nc pg vdd vdd sg13_hv_pmos w=2u l=4u    ; quarter of the mirror unit, feeds the cascode bias
-xncb nc nc vss vss sg13_hv_nmos w=1u l=8u    ; strong inversion, sets nc near 1.05 V
-xnc1 ng nc ng1 vss sg13_hv_nmos w=20u l=1u ng=2    ; wide for a low gate drive, leaves xmn1 0.25 V at ss_cold
+* Hold both pair drains near 0.4 V so that the pair current stops following vdd through xmn2's drain.
+* The cascode gate takes a trickle of its own, not a copy of the loop current, since a copy
+* gave the loop a second low-current state and a fold that stopped gmin stepping.
+xmpc nc pd vdd vdd sg13_hv_pmos w=0.5u l=100u    ; 0.3 to 0.7 uA over the corners, off in power-down
+xncb nc nc vss vss sg13_hv_nmos w=0.5u l=16u    ; sets nc between 1.0 and 1.26 V
+xnc1 ng nc ng1 vss sg13_hv_nmos w=20u l=1u ng=2    ; wide for a low gate drive, leaves xmn1 at least 0.34 V
 xnc2 pg nc nd2 vss sg13_hv_nmos w=20u l=1u ng=2    ; same as xnc1
 
 * POWER-DOWN SWITCHES
@@ -27,18 +29,13 @@ xpdp pg pdb vdd vdd sg13_hv_pmos w=1u l=1u    ; pulls the PMOS gates to vdd
 xpdn ng pd vss vss sg13_hv_nmos w=1u l=1u    ; pulls the NMOS gates to vss
 
 * START-UP
-* The hold stack sinks a fixed 0.5 uA or so, which sets the live threshold. Keep it static, since a
-* latched detector also admits a dead loop with the kick off as a DC solution.
-xsense sense pg vdd vdd sg13_hv_pmos w=16u l=4u    ; twice the mirror unit, beats the hold stack once the loop runs
-xhold1 sense pdb hold1 vss sg13_hv_nmos w=0.3u l=50u    ; long and narrow for a small residual current
-xhold2 hold1 pdb hold2 vss sg13_hv_nmos w=0.3u l=50u
-xhold3 hold2 pdb hold3 vss sg13_hv_nmos w=0.3u l=50u
-xhold4 hold3 pdb vss vss sg13_hv_nmos w=0.3u l=50u
-xnorp1 normid sense vdd vdd sg13_hv_pmos w=0.5u l=1u
-xnorp2 kick pd normid vdd sg13_hv_pmos w=0.5u l=1u    ; vdd across it in power-down
-xnorn1 kick sense vss vss sg13_hv_nmos w=0.5u l=1u
-xnorn2 kick pd vss vss sg13_hv_nmos w=0.5u l=1u
-xkick pg kick vss vss sg13_hv_nmos w=0.5u l=2u    ; pulls the PMOS gates down until sense rises
+* A weak always-on pull-up holds node kick high while the loop is dead, and a
+* copy of the pair's gate pulls it to a few mV once current flows. Both
+* states put one device in triode, so the DC equations stay well conditioned.
+xpull kick pd vdd vdd sg13_hv_pmos w=0.5u l=100u    ; under 1 uA of trickle at every corner, off in power-down
+xdetect kick ng vss vss sg13_hv_nmos w=80u l=1u ng=8    ; copy of xmn1, sinks the bias current against the trickle
+xkickoff kick pd vss vss sg13_hv_nmos w=0.5u l=1u    ; holds kick low in power-down
+xkick pg kick vss vss sg13_hv_nmos w=0.5u l=2u    ; pulls the PMOS gates down until ng rises
 
 * ESTIMATED WIRING
 * Plain capacitors stand in for the routes until the block is drawn.
@@ -49,7 +46,6 @@ cwrbot rbot vss 3f
 cwnc nc vss 3f
 cwng1 ng1 vss 2f
 cwnd2 nd2 vss 3f
-cwsense sense vss 2f
 cwkick kick vss 2f
 cwpdb pdb vss 2f
 cwibias ibias vss 5f

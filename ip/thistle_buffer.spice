@@ -12,7 +12,7 @@ Xcascp cascode pbias vdd vdd sg13_hv_pmos w=10u l=2u ; one unit, 5 uA into the c
 Xcascn cascode cascode vss vss sg13_hv_nmos w=4.5u l=5u ; narrow diode, leaves about 50 mV above Vdsat on mirror and cascode at every corner
 
 * INPUT STAGE
-Xtail tail pbias vdd vdd sg13_hv_pmos w=10u l=2u m=2 ; two units, 10 uA, 0.5 V of Vds left at 1.19 V input and 3.0 V
+Xtail tail pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; two units as one device, 10 uA, 0.5 V of Vds left at 1.19 V input and 3.0 V
 Xinn mirror inn tail vdd sg13_hv_pmos w=100u l=4u ng=10  ; 400 um2 for flicker noise, bulk at vdd keeps 0.6 V of Vds at 9 mV input
 Xinp first inp tail vdd sg13_hv_pmos w=100u l=4u ng=10   ; matched to Xinn
 Xmirrord mirrorlow mirror vss vss sg13_hv_nmos w=24u l=8u ; long L keeps flicker low, W/L 3 keeps Vdsat near 0.2 V
@@ -21,7 +21,7 @@ Xcascd mirror cascode mirrorlow vss sg13_hv_nmos w=40u l=1u ; weak inversion for
 Xcascf first cascode firstlow vss sg13_hv_nmos w=40u l=1u   ; matched to Xcascd, lifts the first stage over 60 dB
 
 * OUTPUT STAGE
-Xload out pbias vdd vdd sg13_hv_pmos w=10u l=2u m=8  ; eight units, 40 uA, slews 10 pF at 4 V/us
+Xload out pbias vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ; eight units as one device, 40 uA, slews 10 pF at 4 V/us
 Xdrive out first vss vss sg13_hv_nmos w=200u l=0.6u ng=10 ; W/L 333 puts 40 uA at threshold, keeps gain at 9 mV drain
 
 * COMPENSATION
