@@ -2,11 +2,14 @@ thistle-trim whole circuit from power-up through code steps
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
+.include $ROOT/build/layout/thistle_core_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODES
 * Power up with pd high, release it at 30 us, then hold each code for 10 us.
+* The reference and pd rise with the supply, as they would on the chip.
 vsupply vdd 0 pwl(0 0 20u {vdd})
-vpd pdsource 0 pwl(0 {vdd} 20u {vdd} 30u {vdd} 30.01u 0)
+vrefsource vrefpin 0 pwl(0 0 20u {vref})
+vpd pdsource 0 pwl(0 0 20u {vdd} 30u {vdd} 30.01u 0)
 vcode codeval 0 pwl(0 8 40u 8 40.001u 1015 50u 1015 50.001u 512 60u 512 60.001u 511
 + 70u 511 70.001u 341 80u 341 80.001u 682 90u 682 90.001u 64 100u 64 100.001u 960 110u 960)
 

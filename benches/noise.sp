@@ -2,9 +2,11 @@ thistle-trim output noise at midscale
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
+.include $ROOT/build/layout/thistle_core_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODE
 vsupply vdd 0 {vdd}
+vrefsource vrefpin 0 {vref}
 vpd pdsource 0 0
 vcode codeval 0 512
 

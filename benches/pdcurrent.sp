@@ -2,12 +2,14 @@ thistle-trim supply current in power-down
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
+.include $ROOT/build/layout/thistle_core_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODE
 * Full-scale code and trim words at 31 put every input high, the worst case for
 * the input stages; pd is high throughout.
-vsupply vdd 0 pwl(0 0 5u {vdd})
-vpd pdsource 0 pwl(0 0 1u {vdd})
+vsupply vdd 0 {vdd}
+vrefsource vrefpin 0 {vref}
+vpd pdsource 0 {vdd}
 vcode codeval 0 1023
 
 xdut vdd 0 vref out pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -2,10 +2,12 @@ thistle-trim bias start-up from a slow supply ramp and from pd release
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
+.include $ROOT/build/layout/thistle_core_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODE
 * Ramp the supply over 100 us with pd low, then pulse pd from 160 to 180 us.
 vsupply vdd 0 pwl(0 0 100u {vdd})
+vrefsource vrefpin 0 pwl(0 0 100u {vref})
 vpd pdsource 0 pwl(0 0 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
 vcode codeval 0 512
 

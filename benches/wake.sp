@@ -2,10 +2,12 @@ thistle-trim wake-up from power-down release at code 1023
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
+.include $ROOT/build/layout/thistle_core_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODE
-* The supply is up long before pd falls at 20 us, so the bias starts from pd release.
-vsupply vdd 0 pwl(0 0 5u {vdd})
+* The supply is up before pd falls at 20 us, so the bias starts from pd release.
+vsupply vdd 0 {vdd}
+vrefsource vrefpin 0 {vref}
 vpd pdsource 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 vcode codeval 0 1023
 

@@ -8,9 +8,6 @@ xp1 onb in vdd vdd sg13_hv_pmos w=2u l=1u         ; drives 0.3 pF of vss-side ga
 xp2 onb pdb vdd vdd sg13_hv_pmos w=2u l=1u
 xn3 on onb vss vss sg13_hv_nmos w=2u l=1u         ; drives 0.6 pF of vref-side gate in about 50 ns
 xp3 on onb vdd vdd sg13_hv_pmos w=4u l=1u
-c1 stack vss 1f                                   ; estimated wiring
-c2 onb vss 20f
-c3 on vss 20f
 .ends thistle_core_driver
 
 * BIT SWITCH
@@ -76,16 +73,6 @@ xrs1 q1 q2 vss rppd w=0.5u l=188.77u
 xrs2 q2 q3 vss rppd w=0.5u l=188.77u
 xrs3 q3 out vss rppd w=0.5u l=188.77u
 
-c1 q0 vss 5f                                      ; estimated wiring
-c2 q1 vss 5f
-c3 q2 vss 5f
-c4 q3 vss 5f
-c5 out vss 5f
-c6 tb0 vss 2f
-c7 tb1 vss 2f
-c8 tb2 vss 2f
-c9 tb3 vss 2f
-c10 tb4 vss 2f
 .ends thistle_core_trim
 
 * CORE
@@ -93,49 +80,9 @@ c10 tb4 vss 2f
 + trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
 + trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4
 
-* estimated routes
-* vref and the ladder's vss are star-routed, 0.5 ohm shared and 2 ohm a branch,
-* and each leg has 1 ohm from its switch to its resistor.
-rvref vref vrefs 0.5
-rvss vss vsss 0.5
-rvref0 vrefs vref0 2
-rvref1 vrefs vref1 2
-rvref2 vrefs vref2 2
-rvref3 vrefs vref3 2
-rvref4 vrefs vref4 2
-rvref5 vrefs vref5 2
-rvref6 vrefs vref6 2
-rvref7 vrefs vref7 2
-rvref8 vrefs vref8 2
-rvref9 vrefs vref9 2
-rvreft vrefs vreft 2
-rvss0 vsss vss0 2
-rvss1 vsss vss1 2
-rvss2 vsss vss2 2
-rvss3 vsss vss3 2
-rvss4 vsss vss4 2
-rvss5 vsss vss5 2
-rvss6 vsss vss6 2
-rvss7 vsss vss7 2
-rvss8 vsss vss8 2
-rvss9 vsss vss9 2
-rvsst vsss vsst 2
-rleg0 w0 s0 1
-rleg1 w1 s1 1
-rleg2 w2 s2 1
-rleg3 w3 s3 1
-rleg4 w4 s4 1
-rleg5 w5 s5 1
-rleg6 w6 s6 1
-rleg7 w7 s7 1
-rleg8 w8 s8 1
-rleg9 w9 s9 1
-rlegt wt st 1
-
 * drivers
 xpdn pdb pd vss vss sg13_hv_nmos w=1u l=1u        ; shared pd inverter, leakage-limited
 xpdp pdb pd vdd vdd sg13_hv_pmos w=2u l=1u
-cpdb pdb vss 50f                                  ; estimated wiring
 xdrive0 vdd vss code0 pdb on0 onb0 thistle_core_driver
 xdrive1 vdd vss code1 pdb on1 onb1 thistle_core_driver
 xdrive2 vdd vss code2 pdb on2 onb2 thistle_core_driver
@@ -148,17 +95,19 @@ xdrive8 vdd vss code8 pdb on8 onb8 thistle_core_driver
 xdrive9 vdd vss code9 pdb on9 onb9 thistle_core_driver
 
 * bit switches
-xswitch0 vdd vss vref0 vss0 w0 on0 onb0 thistle_core_switch
-xswitch1 vdd vss vref1 vss1 w1 on1 onb1 thistle_core_switch
-xswitch2 vdd vss vref2 vss2 w2 on2 onb2 thistle_core_switch
-xswitch3 vdd vss vref3 vss3 w3 on3 onb3 thistle_core_switch
-xswitch4 vdd vss vref4 vss4 w4 on4 onb4 thistle_core_switch
-xswitch5 vdd vss vref5 vss5 w5 on5 onb5 thistle_core_switch
-xswitch6 vdd vss vref6 vss6 w6 on6 onb6 thistle_core_switch
-xswitch7 vdd vss vref7 vss7 w7 on7 onb7 thistle_core_switch
-xswitch8 vdd vss vref8 vss8 w8 on8 onb8 thistle_core_switch
-xswitch9 vdd vss vref9 vss9 w9 on9 onb9 thistle_core_switch
-xdummy vdd vss vreft vsst wt vss vdd thistle_core_switch   ; termination switch, always to vss
+* vref and the ladder's vss reach every switch on star routes. Benches put the
+* layout's shared route resistances in series with those two pins.
+xswitch0 vdd vss vref vss s0 on0 onb0 thistle_core_switch
+xswitch1 vdd vss vref vss s1 on1 onb1 thistle_core_switch
+xswitch2 vdd vss vref vss s2 on2 onb2 thistle_core_switch
+xswitch3 vdd vss vref vss s3 on3 onb3 thistle_core_switch
+xswitch4 vdd vss vref vss s4 on4 onb4 thistle_core_switch
+xswitch5 vdd vss vref vss s5 on5 onb5 thistle_core_switch
+xswitch6 vdd vss vref vss s6 on6 onb6 thistle_core_switch
+xswitch7 vdd vss vref vss s7 on7 onb7 thistle_core_switch
+xswitch8 vdd vss vref vss s8 on8 onb8 thistle_core_switch
+xswitch9 vdd vss vref vss s9 on9 onb9 thistle_core_switch
+xdummy vdd vss vref vss st vss vdd thistle_core_switch   ; termination switch, always to vss
 
 * MAIN LADDER
 * Every length comes from scripts/ladder_lengths.tcl (make lengths), a nodal
@@ -213,30 +162,4 @@ xra6 c6 m6 vss rppd w=0.5u l=141.51u                ; 3R
 xra7 c7 m7 vss rppd w=0.5u l=129.36u b=3            ; 11R
 xra8 c8 m8 vss rppd w=0.5u l=158.84u b=7            ; 27R
 xra9 c9 m9 vss rppd w=0.5u l=173.58u b=15           ; 59R
-
-* estimated wiring
-cn0 n0 vss 20f
-cn1 n1 vss 20f
-cn2 n2 vss 20f
-cn3 n3 vss 20f
-cn4 n4 vss 20f
-cn5 n5 vss 20f
-cn6 n6 vss 20f
-cn7 n7 vss 20f
-cn8 n8 vss 20f
-cladder ladder vss 60f
-cs0 s0 vss 30f
-cs1 s1 vss 30f
-cs2 s2 vss 30f
-cs3 s3 vss 30f
-cs4 s4 vss 30f
-cs5 s5 vss 30f
-cs6 s6 vss 30f
-cs7 s7 vss 30f
-cs8 s8 vss 30f
-cs9 s9 vss 30f
-cm6 m6 vss 10f
-cm7 m7 vss 10f
-cm8 m8 vss 10f
-cm9 m9 vss 10f
 .ends thistle_core

@@ -3,6 +3,7 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts calibrate.tcl]
 source [file join $root scripts linearity.tcl]
+source [file join $root scripts dc_netlist.tcl]
 
 namespace eval bench {
     variable root $::root
@@ -15,6 +16,7 @@ namespace eval bench {
     variable bias_fraction 0.8
     variable switch_bit 9
     variable order gray
+    variable at output
     variable marker 0
     variable calls 0
     variable pipe {}
@@ -26,17 +28,22 @@ namespace eval bench {
     variable probes [list \
         v(codeval) v(out) v(ladder) v(inp) i(vsupply) \
         v(xbias.rtop) v(xbias.rbot) i(vreplica) v(kelvin) \
-        v(xcore.vref$switch_bit) v(xcore.w$switch_bit) \
-        v(xcore.s$switch_bit) v(xcore.vss$switch_bit)]
+        v(vrefpin) v(vref) v(vrefcore) v(xcore.s$switch_bit)]
 }
 
 # Sweep in code order with --order natural, for timing against Gray order.
+# With --at ladder the figures are the core's own, at its ladder node, for a
+# configuration that holds thistle_core alone; the buffer and bias then come
+# from their schematics.
 foreach {option value} $argv {
-    if {$option ne "--order" || $value ni {gray natural}} {
-        puts "linearity: usage: tclsh scripts/linearity_bench.tcl ?--order gray|natural?"
+    if {$option eq "--order" && $value in {gray natural}} {
+        set bench::order $value
+    } elseif {$option eq "--at" && $value in {output ladder}} {
+        set bench::at $value
+    } else {
+        puts "linearity: usage: tclsh scripts/linearity_bench.tcl ?--order gray|natural? ?--at output|ladder?"
         exit 1
     }
-    set bench::order $value
 }
 
 # SETTINGS
@@ -70,9 +77,40 @@ proc bench::GrayExpression {node} {
 # in an analysis: vnatural for a sweep in code order, vgray for a sweep in Gray
 # order, and vselect picking one of the slot sources that hold a trim call's
 # codes.
+# The drawn core's shared vref and vss routes, from the layout script's
+# report. Extraction keeps capacitance only, so these go in series with the
+# core's pins here.
+proc bench::Routes {} {
+    variable root
+
+    set path [file join $root build layout thistle_core_routes.spice]
+    if {![file readable $path]} {
+        error "no route report at $path; run make layout"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach name {route_vref_ohm route_vss_ohm} {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
+                || ![string is double -strict $value] || $value < 0} {
+            error "route report $path gives no value for $name"
+        }
+    }
+    return $path
+}
+
 proc bench::WriteDeck {path header netlist} {
     variable root
     variable slots
+    variable at
+
+    set routes [Routes]
+    set schematics {}
+    if {$at eq "ladder"} {
+        foreach cell {thistle_buffer thistle_bias} {
+            lappend schematics ".include [file join $root ip $cell.spice]"
+        }
+    }
 
     set selected {}
     set sources {}
@@ -86,10 +124,13 @@ proc bench::WriteDeck {path header netlist} {
         "" \
         ".include $header" \
         ".include $netlist" \
+        {*}$schematics \
         ".include [file join $root benches dac_pins.spice]" \
+        ".include $routes" \
         "" \
         "* SUPPLY AND POWER-DOWN" \
         "vsupply vdd 0 {vdd}" \
+        "vrefsource vrefpin 0 {vref}" \
         "vpd pdsource 0 0" \
         "" \
         "* CODE" \
@@ -103,12 +144,14 @@ proc bench::WriteDeck {path header netlist} {
         "* Wired as in thistle_dac, except that the buffer's input meets the ladder" \
         "* through rlink and a drive source through rdrive, one of them 1 ohm and" \
         "* the other 1 Tohm, so that the core and the buffer can be swept apart." \
-        "xcore vdd 0 vref ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9" \
+        "xcore vdd vsscore vrefcore ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9" \
         "+ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4" \
         "+ trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core" \
         "xbuffer vdd 0 inp out pd ibias thistle_buffer" \
         "xbias vdd 0 pd ibias thistle_bias" \
         "cibias ibias 0 20f" \
+        "rroutevref vref vrefcore {route_vref_ohm}" \
+        "rroutevss 0 vsscore {route_vss_ohm}" \
         "rlink ladder inp 1" \
         "rdrive drive inp 1e12" \
         "vdrive drive 0 0.6" \
@@ -224,7 +267,7 @@ proc bench::Points {name} {
     if {$names ne $probes} {
         error "data of $name has columns {$names}, expected {$probes}"
     }
-    set keys {code out ladder inp supply rtop rbot replica kelvin vref_side node leg vss_side}
+    set keys {code out ladder inp supply rtop rbot replica kelvin source pin vref_side node}
     set points {}
     foreach row [lrange $rows 1 end] {
         set values [lrange $row 1 end]
@@ -417,6 +460,14 @@ proc bench::Combine {points transfer what} {
     return $combined
 }
 
+# The core's own points: the ladder node stands in for out, and the screen
+# still bounds the supply current.
+proc bench::AtLadder {points what} {
+    set own [lmap point $points {dict replace $point out [dict get $point ladder]}]
+    Screen $own $what
+    return $own
+}
+
 # Whole-circuit points at a few codes against the combined sweep.
 proc bench::Agreement {words combined vref} {
     variable check_codes
@@ -457,35 +508,25 @@ proc bench::Volts {points} {
     return $volts
 }
 
-# On-resistance of both gates of one bit switch, from the drop across each and
-# the leg current in the 1 ohm route resistor beside it.
-proc bench::Switches {points bit} {
+# On-resistance of the vref-side gate of one bit switch, from its drop and the
+# reference current in the 1 ohm source resistor. At code 512 every path from
+# vref runs through that gate, the bit's own calibration ladder included.
+proc bench::Switch {points bit} {
     set on {}
-    set off {}
     foreach point $points {
-        set code [dict get $point code]
-        if {$code == 512} {
+        if {[dict get $point code] == 512} {
             set on $point
-        } elseif {$code == 511} {
-            set off $point
         }
     }
-    if {$on eq "" || $off eq ""} {
-        error "switch codes are missing from the sweep"
+    if {$on eq ""} {
+        error "code 512 is missing from the sweep"
     }
 
-    set current [expr {[dict get $on node] - [dict get $on leg]}]
+    set current [expr {[dict get $on source] - [dict get $on pin]}]
     if {$current <= 0} {
-        error "bit $bit leg current with the bit on is $current A, not positive"
+        error "bit $bit switch current with the bit on is $current A, not positive"
     }
-    set vref_side [expr {([dict get $on vref_side] - [dict get $on node]) / $current}]
-
-    set current [expr {[dict get $off leg] - [dict get $off node]}]
-    if {$current <= 0} {
-        error "bit $bit leg current with the bit off is $current A, not positive"
-    }
-    set vss_side [expr {([dict get $off node] - [dict get $off vss_side]) / $current}]
-    list $vref_side $vss_side
+    expr {([dict get $on vref_side] - [dict get $on node]) / $current}
 }
 
 # MAIN
@@ -497,6 +538,7 @@ proc bench::Run {} {
     variable switch_bit
     variable probes
     variable calls
+    variable at
 
     set directory [Setting SIGNOFF_DIR 0]
     set header [Setting SIGNOFF_HEADER 0]
@@ -510,6 +552,7 @@ proc bench::Run {} {
         }
     }
 
+    set netlist [dc_netlist::write $netlist [file join $directory cells_dc.spice] thistle_core]
     set deck [file join $directory linearity.sp]
     WriteDeck $deck $header $netlist
     set figures {}
@@ -532,9 +575,14 @@ proc bench::Run {} {
     Link apart
     set ladder [Sweep $words calibrated]
     set swept [clock milliseconds]
-    set transfer [Buffer $vref]
+    if {$at eq "ladder"} {
+        set transfer {}
+        set calibrated [AtLadder $ladder calibrated]
+    } else {
+        set transfer [Buffer $vref]
+        set calibrated [Combine $ladder $transfer calibrated]
+    }
     set buffered [clock milliseconds]
-    set calibrated [Combine $ladder $transfer calibrated]
 
     # A .dc starts from its own operating point, so a second sweep at the same
     # words would repeat the first exactly.
@@ -547,13 +595,17 @@ proc bench::Run {} {
     }
     if {$repeat} {
         set uncalibrated $calibrated
+    } elseif {$at eq "ladder"} {
+        set uncalibrated [AtLadder [Sweep $centre uncalibrated] uncalibrated]
     } else {
         set uncalibrated [Combine [Sweep $centre uncalibrated] $transfer uncalibrated]
     }
     set finished [clock milliseconds]
 
     # whole circuit at a few codes
-    set agreement [Agreement $words $calibrated $vref]
+    if {$at eq "output"} {
+        set agreement [Agreement $words $calibrated $vref]
+    }
     set checked [clock milliseconds]
     Stop
 
@@ -561,7 +613,7 @@ proc bench::Run {} {
     set fit [linearity::analyse [Volts $calibrated] 8 1015 $vref]
     set raw [linearity::analyse [Volts $uncalibrated] 8 1015 $vref]
     set weights [dict get [linearity::weights [Volts $uncalibrated] 8 1015 $vref] weights]
-    lassign [Switches $calibrated $switch_bit] vref_side vss_side
+    set vref_side [Switch $calibrated $switch_bit]
     lassign [Bias [lindex $calibrated 0]] ibias nominal
     set follow 0.0
     foreach point $calibrated {
@@ -579,18 +631,20 @@ proc bench::Run {} {
         lappend figures weight${bit}_lsb [dict get $weights $bit]
     }
     lappend figures words_out_of_range [llength [dict get $result out_of_range]] \
-        switch_vref_ohm $vref_side switch_vss_ohm $vss_side \
+        switch_vref_ohm $vref_side \
         offset_mv [dict get $fit offset_mv] gain_error_pct [dict get $fit gain_error_pct] \
-        follow_max_mv [expr {1e3 * $follow}] \
         ibias_ua [expr {1e6 * $ibias}] ibias_nominal_ua [expr {1e6 * $nominal}] \
         trim_calls $calls \
         load_s [expr {($loaded - $start) / 1e3}] \
-        agreement_lsb $agreement \
         trim_s [expr {($trimmed - $loaded) / 1e3}] \
         sweep_s [expr {($swept - $trimmed) / 1e3}] \
-        buffer_s [expr {($buffered - $swept) / 1e3}] \
-        sweep_uncal_s [expr {($finished - $buffered) / 1e3}] \
-        agreement_s [expr {($checked - $finished) / 1e3}]
+        sweep_uncal_s [expr {($finished - $buffered) / 1e3}]
+    if {$at eq "output"} {
+        lappend figures follow_max_mv [expr {1e3 * $follow}] \
+            agreement_lsb $agreement \
+            buffer_s [expr {($buffered - $swept) / 1e3}] \
+            agreement_s [expr {($checked - $finished) / 1e3}]
+    }
 
     foreach {name value} $figures {
         if {![linearity::Finite $value]} {
