@@ -32,6 +32,11 @@ rlink ladder inp 1
 rdrive drive inp 1e12
 vdrive drive 0 0.6
 
+* A 1 Tohm shunt from every node to ground gives nodes that power-down leaves
+* floating a DC path; without it the schematic found no operating point in
+* power-down. It adds under 4 nA to the supply current.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the first landed schematic was reviewed again from simulations. We keep each finding here with its failing case, its severity, the fix we made or the reason for none, and the test or run that covers it in this project. A finding whose part is not built yet says so.
+The plan was reviewed before design work, the first landed schematic was reviewed again from simulations, and a second reading of the plan added two cases. We keep each finding here with its failing case, its severity, the fix we made or the reason for none, and the test or run that covers it in this project. A finding whose part is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The plan was reviewed before design work, and the first landed schematic was rev
      - The paper's full-scale rule put the MSB at word 31 and left a sawtooth that failed DNL in about 7% of draws.
      - high
      - The scale is anchored to the untrimmed bits, LSB_ref = (V(127) - V(64))/63, the MSB word is chosen first and each other word nearest its share of twice the calibrated MSB.
-     - Procedure tests choose-1.4 and trim-3.2 (exact ladder gives words 16), choose-1.5 and trim-3.3 (untrimmed bits 0.5% light), and inl_mismatch and dnl_mismatch on 16 samples at tt (at most 0.243 and 0.354 LSB).
+     - Procedure tests choose-1.4 and trim-3.2 (exact ladder gives words 16), choose-1.5 and trim-3.3 (untrimmed bits 0.5% light), and inl_mismatch and dnl_mismatch on 16 samples at tt (at most 0.229 and 0.299 LSB on the extraction).
    * - R3
      - Shared vref or vss rail resistance adds INL that a capacitance-only extraction does not show.
      - high
-     - The schematic carries star routes as estimated resistors (0.5 ohm shared, 2 ohm a branch, 1 ohm a leg).
-     - Not yet covered. The layout script's route table and its test come with the drawn core.
+     - vref and the ladder's vss reach the switches on star routes. The layout script computes every route's resistance from its drawn shapes, the kit's sheet resistances and its via resistance, and every bench that holds the drawn core puts the shared vref and vss routes in series with those pins (see R12).
+     - Test routes-2.1 to routes-2.7 and the make target routes on the drawn core (shared routes 0.26 and 0.46 ohm, each group of branch and leg routes equal within 0.06 ohm), and the linearity rows on the extraction.
    * - R4
      - Unequal vref-side and vss-side switches break superposition by 0.34 LSB.
      - medium
      - Switches sized for under 24 ohm at 3.0 V and -40 C on the vref side, with the vss side within 5 ohm.
-     - The linearity bench prints both sides of the bit-9 switch (18.3 and 18.9 ohm at tt, 20.3 and 23.2 ohm at ff_hot). ss_cold has no operating point yet, and the model row is not built.
+     - The linearity bench prints the vref side of the bit-9 switch (18.2 ohm at tt, 20.0 at ss_cold, 20.2 at ff_hot). At the crossing of ss, 3.0 V and 125 C it reaches 37.8 ohm, and row inl_ss_hot holds INL there (0.113 LSB). The vss side is no longer printed, since at code 511 the reference current also returns through the calibration ladders.
    * - R5
      - The reference current peaks at alternating codes and at calibration words near 11 and 21.
      - medium
@@ -46,7 +46,12 @@ The plan was reviewed before design work, and the first landed schematic was rev
      - A dead bias is a DC solution, and a dead buffer passes the noise row.
      - medium
      - Benches that start from an operating point withhold their figure when the bias is under 80% of nominal or out - inp exceeds 5 mV.
-     - The guards of benches noise and loop. The planted dead-bias fault is not built yet.
+     - The guards of benches noise and loop, and the planted fault dead_bias (below).
+   * - Second review, case 1
+     - A bias that never starts passes function, wake, startup and current, since each compares the circuit with its own final state.
+     - high
+     - Every transient bench withholds its figure when the final bias current is under 80% of nominal, and function also when the span from code 8 to 1015 is more than 3% off nominal.
+     - The faults dead_bias_function, dead_bias_wake, dead_bias_startup and dead_bias_current apply tests/faults/dead_bias.patch, which puts the kick device's drain on the NMOS gate line, and each row fails on it.
    * - R8
      - A .dc code sweep jumped to a false solution (out at vdd, 0.64 A) and kept it.
      - high
@@ -55,25 +60,30 @@ The plan was reviewed before design work, and the first landed schematic was rev
    * - R9, R13
      - The bias start-up has no operating point at ss_cold, so .op of the buffer with its bias fails.
      - high
-     - Not fixed yet. The start-up must be reworked so that its DC equations are well conditioned.
-     - noise and phase_margin at ss_cold, which fail and stand in signoff/pending.
+     - The start-up now compares a weak always-on pull-up with a copy of the pair's input device, and the cascode gate takes a trickle of its own in place of a copy of the loop current, which had given gmin stepping a fold. The benches that power up ramp the reference and pins with the supply (doc/failures/operating-point-with-supply-at-zero.md).
+     - noise, phase_margin and the linearity rows at ss_cold, and the crossings, where the operating points converge without ngspice's transient fallback.
    * - R10
      - Loop gain falls to 45 dB at code 8, where the output NMOS is in triode.
      - medium
      - The loop bench measures codes 8, 512 and 1015 and reports the worst.
-     - phase_margin (88.8, 71.5 and 71.8 deg at tt).
+     - phase_margin (88.8, 71.5 and 71.9 deg at tt on the extraction).
    * - R11
      - m= on kit devices shares one mismatch draw between the copies.
      - medium
-     - Not fixed yet (thistle_bias xmn2 and the buffer's tail and load still use m).
-     - Not yet covered.
-   * - R12
-     - Route resistors are ideal elements, which fail LVS once the core is drawn.
+     - thistle_bias xmn2 and the buffer's tail and load are drawn as one device each, w=640u ng=64, w=20u ng=2 and w=80u ng=8, so that each gets the spread of its own area.
+     - inl_mismatch and dnl_mismatch on 16 samples at tt.
+   * - R12, second review, case 2
+     - Route resistors are ideal elements, which fail LVS once the core is drawn, and a capacitance-only extraction drops route resistance from the INL runs.
      - high
-     - Not fixed yet; they leave the schematic when the core is drawn.
-     - Not yet covered.
+     - The core's schematic has lost its estimated resistors and capacitors. thistle_dac and the benches that place the blocks apart put the layout script's shared vref and vss resistances in series with the core's pins, read from build/layout/thistle_core_routes.spice.
+     - LVS of thistle_core, test routes-2.3 and routes-2.4, and every bench on the extraction.
    * - R14
      - A whole-DAC code sweep takes minutes.
      - high
-     - The linearity bench sweeps the core alone and the buffer's transfer alone in one ngspice process and combines them, and checks eight codes on the whole circuit. Bench current still sweeps the whole circuit three times (12 min at tt).
-     - The linearity bench prints each phase's time (2 to 3 min a run) and agreement_lsb (under 1.5e-4 LSB at tt and on the 16 samples), and tests transfer-1.1 to transfer-2.6 cover the combination.
+     - The linearity and current benches sweep the core with the buffer held and the buffer's transfer alone, and combine them, which is exact at DC. The DC benches read the extracted core with parallel fingers merged and without its capacitors, and the linearity bench sets a 1 Tohm shunt on every node (doc/failures/extracted-sweep-speed.md).
+     - The linearity bench prints each phase's time and agreement_lsb (under 1e-4 LSB at the corners and on the 16 samples), the current bench prints agreement_ua (under 1e-6 uA at tt), and tests transfer-1.1 to transfer-2.6, fingers-2.1 to fingers-2.6 and dc_netlist-1.1 to dc_netlist-1.3 cover the steps. One linearity run takes 2 to 14 minutes on the extraction.
+   * - Crossings
+     - At ss, 3.0 V and 125 C the bit switches reach 38 ohm on the vref side, over the 24 ohm of R4.
+     - low
+     - No change to the switches, since INL there stays at 0.113 LSB. The case is kept as row inl_ss_hot.
+     - Row inl_ss_hot in signoff/thistle.toml and the crossings run in doc/crossings.md.

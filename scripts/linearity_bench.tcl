@@ -334,10 +334,17 @@ proc bench::Screen {points what} {
 
 # alterparam and reset rebuild the circuit for the new supply, including the
 # pin levels, and keep the run's mismatch draw.
+# A reset restores the deck's options, so the temperature and the shunt are
+# set again after it. The 1 Tohm shunt from every node to ground gives the
+# rppd models' inner nodes a path at DC. Without it one mismatch sample's
+# sweep on the extracted core met singular matrices at those nodes and had
+# not finished after 20 minutes. A bound over the ladder's nodes puts the
+# shunts' error at the ladder node under 20 uV, 0.02 LSB.
 proc bench::Condition {vdd temp} {
     Spice "alterparam vdd=$vdd"
     Spice "reset"
     Spice "option temp=$temp"
+    Spice "option rshunt=1e12"
 }
 
 # Whole circuit, or the core and the buffer apart.

@@ -35,37 +35,53 @@ Each block is one hand-written SPICE file under ip/. thistle_dac only wires the 
 
 ## Results
 
-Figures are from ngspice on the schematic with estimated wire loads, at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The linearity figures come from `signoff sim signoff/thistle.toml linearity` (at tt with its 16 samples, then `--corner ss_cold,ff_hot`), and the others from `signoff run signoff/thistle.toml`. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held.
+Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core is its Magic extraction with parallel fingers merged and thistle_buffer and thistle_bias are schematics with estimated wire loads. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| INL after calibration, inl_lsb | 1.0 LSB | 0.062 | no operating point | 0.105 |
-| DNL after calibration, dnl_lsb | 0.75 LSB | 0.041 | no operating point | 0.038 |
-| smallest step, step_min_lsb | 0 LSB or more | 0.968 | no operating point | 0.962 |
-| INL, DNL on 16 mismatch samples at tt | 1.0, 0.75 LSB | 0.243, 0.354 | | |
-| function, track_lsb | 1.0 LSB | 0.062 | 0.052 | 0.108 |
-| noise, noise_uv | 40 uV | 12.1 | no operating point | 13.7 |
-| phase margin, pm_deg | 55 deg | 71.5 | no operating point | 67.4 |
-| wake, wake_us | 20 us | 1.70 | 2.11 | 1.44 |
-| startup, start_us | 10 us | 0.73 | 0.94 | 0.95 |
-| power-down current, ipd_ua | 1 uA | | | 0.020 |
-| supply plus reference, iq_ua | 400 uA | 161 | | |
-| model against transistors | 0.25 LSB | not built | not built | not built |
+| Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|---|
+| INL after calibration, inl_lsb | 1.0 LSB | 0.063 | 0.063 | 0.056 | 0.056 | 0.106 | 0.106 |
+| DNL after calibration, dnl_lsb | 0.75 LSB | 0.052 | 0.052 | 0.066 | 0.066 | 0.034 | 0.034 |
+| smallest step, step_min_lsb | 0 LSB or more | 0.972 | 0.972 | 0.973 | 0.973 | 0.967 | 0.967 |
+| INL, DNL, smallest step on 16 mismatch samples | 1.0, 0.75, 0 LSB | not run | 0.229, 0.299, 0.701 | | | | |
+| function, track_lsb | 1.0 LSB | 0.063 | 0.063 | 0.052 | 0.052 | 0.107 | 0.107 |
+| noise, noise_uv | 40 uV | 12.1 | 12.1 | 10.9 | 10.9 | 13.7 | 13.7 |
+| phase margin, pm_deg | 55 deg | 71.5 | 71.6 | 74.1 | 74.2 | 67.4 | 67.5 |
+| wake, wake_us | 20 us | 0.98 | 0.98 | 1.16 | 1.16 | 0.85 | 0.85 |
+| startup, start_us | 10 us | 0.56 | 0.56 | 0.55 | 0.55 | 0.51 | 0.51 |
+| power-down current, ipd_ua | 1 uA | | | | | 0.020 | 0.016 |
+| supply plus reference, iq_ua | 400 uA | 160.4 | 160.4 | | | | |
+| model against transistors | 0.25 LSB | not built | not built | not built | not built | not built | not built |
 
-Before calibration the 16 samples reach 0.749 LSB of INL and 1.24 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt and offset 0.008 mV, both printed and not held. The bit-9 switch reads 18.3 ohm on the vref side and 18.9 ohm on the vss side at tt, and 20.3 and 23.2 ohm at ff_hot.
+The drawn core alone meets core_inl in `signoff run signoff/thistle_core.toml`, with INL at the ladder node of 0.047, 0.043 and 0.039 LSB at tt, ss_cold and ff_hot on the extraction. That run also shows zero DRC errors and an LVS match.
 
-At ss_cold the beta multiplier's start-up has no DC operating point, so the benches that start from one (linearity, noise, loop) stop there. The transient benches ramp the supply and pass at ss_cold.
+Before calibration the 16 samples reach 0.908 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt and the offset 0.007 mV, both printed and not held. On the samples the buffer's offset reaches 0.74 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
 
-At tt the phase margin is the worst of codes 8 (88.8 deg), 512 (71.5 deg) and 1015 (71.8 deg). The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code. In power-down at ff_hot the reference pin draws a further 0.029 uA. Rows still open are listed with their reasons in signoff/pending.
+At tt the phase margin is the worst of codes 8 (88.8 deg), 512 (71.5 deg) and 1015 (71.9 deg) on the extraction. The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code.
+
+The crossings of process, supply, temperature and passives outside the CI corners are in doc/crossings.md, made by `make crossings`. Every row holds there. At ss, 3.0 V and 125 C the bit switches reach 37.8 ohm, and row inl_ss_hot keeps that case in CI (0.113 LSB on the extraction).
+
+Rows and parts still open are listed with their reasons in signoff/pending.
+
+## Layout
+
+thistle_core is drawn by layout/thistle_core.tcl, a Magic script that places the kit's rppd PCells (written by layout/pcells.py in KLayout) and Magic's transistor generators. The main-ladder units sit in one row, each leg's two halves and each pair of series units mirrored about the middle unit, with dummies at both ends. The calibration ladders and attenuators flank the array, and the bit switches and drivers sit below it on star routes for vref and vss.
+
+![thistle_core layout](doc/thistle_core_layout.png)
+
+The script also reports every route's resistance from its drawn length, width and vias (build/layout/thistle_core_routes.txt). The shared vref and vss routes are 0.26 and 0.46 ohm, each branch about 8.9 ohm and each leg route about 20.8 ohm, equal within 0.06 ohm in every group. Extraction keeps capacitance only, so the benches put the two shared routes in series with the core's pins, and `make routes` fails when a shared route exceeds 1 ohm or two routes of a group differ by more than 0.5 ohm. The equal branch and leg routes add to every leg alike and are not simulated. A nodal solution of the ladder with 37 ohm on every leg (scripts/ladder_lengths.tcl with its leg route raised) moves no bit by more than 0.06 LSB.
 
 ## Using it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Tcl 8.6, GNU make and `signoff`, which is a required tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Tcl 8.6, GNU make, Magic, Netgen, KLayout with a Python that imports klayout (`PYTHON_EXE`), and `signoff`, which is a required tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | the calibration and code sweep (bench linearity) and the whole-circuit transient (bench function) at tt, printing the words, INL and DNL |
-| `make test` | the Tcl tests under tests/, then `signoff run` on each configuration in signoff/ |
+| `make test` | the Tcl tests under tests/, the route check, then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws thistle_core into build/layout/thistle_core.gds with its route report |
+| `make extract` | extracts the drawn core and merges its parallel fingers |
+| `make crossings` | the shortest benches at the crossings, written to doc/crossings.md |
+| `make layout-plot` | the layout picture in doc/ |
 | `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner while designing |
 | `make lengths` | the nodal solution that sizes the ladder's resistor lengths |
 
@@ -75,3 +91,6 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Tcl 8.6, GNU 
 
 - doc/design_review.rst keeps the design review's findings with the test or run that covers each one.
 - doc/failures/ holds a short note on each design failure met, with its cause and fix.
+- doc/crossings.md holds the crossings run.
+
+On the chip the reference and the control pins must not rise ahead of the supply. The bit switches' PMOS devices then forward-bias into an unpowered n-well, and the benches that power up ramp the reference with the supply for that reason.
