@@ -57,7 +57,7 @@ layout:
 # Magic's netlist holds every finger as a device of its own; the merged one
 # simulates the same circuit with a quarter of the devices.
 extract: layout
-	$(SIGNOFF) extract signoff/thistle_core.toml thistle_core
+	$(SIGNOFF) extract layout/thistle_core_extract.toml thistle_core
 	tclsh scripts/merge_fingers.tcl build/extracted/thistle_core.spice build/extracted/thistle_core_merged.spice
 
 layout-plot: layout
