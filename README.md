@@ -15,7 +15,7 @@ Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2. It sets t
 
 ## Blocks and pins
 
-Each block is one hand-written SPICE file under ip/. thistle_dac only wires the three leaf blocks.
+Each block is one hand-written SPICE file under ip/. thistle_dac wires the three leaf blocks and holds the drawn core's shared vref and vss route resistances, valued from the layout's route report.
 
 | Block | File | Function |
 |---|---|---|
