@@ -52,7 +52,7 @@ Every figure below comes from ngspice with the kit's models at the corners of si
 | supply plus reference, iq_ua | 400 uA | 160.4 | 160.4 | | | | |
 | model against transistors | 0.25 LSB | not built | not built | not built | not built | not built | not built |
 
-The drawn core alone meets core_inl in `signoff run signoff/thistle_core.toml`, with INL at the ladder node of 0.047, 0.043 and 0.039 LSB at tt, ss_cold and ff_hot on the extraction. That run also shows zero DRC errors and an LVS match.
+The drawn core alone meets core_inl in `signoff run signoff/thistle_core.toml`, with INL at the ladder node of 0.047, 0.044 and 0.039 LSB at tt, ss_cold and ff_hot on the extraction. That run also shows zero DRC errors and an LVS match.
 
 Before calibration the 16 samples reach 0.908 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt and the offset 0.007 mV, both printed and not held. On the samples the buffer's offset reaches 0.74 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
 
