@@ -2,15 +2,22 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all calibrate function test unit routes signoff sim lengths crossings layout extract layout-plot clean
+.PHONY: all model calibrate function test unit routes signoff sim lengths crossings study plots layout extract layout-plot clean
 
 # MAIN JOB
-all: calibrate function
+all: model calibrate function
 
-calibrate: extract
+# OpenVAF writes the model's OSDI library, which ngspice loads with 'osdi'.
+model: build/model/thistle_dac.osdi
+
+build/model/thistle_dac.osdi: model/thistle_dac.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+calibrate: extract model
 	$(SIGNOFF) sim signoff/thistle.toml linearity --corner $(CORNER) --samples 0
 
-function: extract
+function: extract model
 	$(SIGNOFF) sim signoff/thistle.toml function --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
@@ -23,7 +30,7 @@ routes: layout
 	tclsh scripts/routes.tcl build/layout/thistle_core_routes.txt
 
 # Each configuration runs whole; signoff exits non-zero on FAIL or ERROR.
-signoff: extract
+signoff: extract model
 	@test -n "$(CONFIGURATIONS)" || { echo "no configuration under signoff/"; exit 1; }
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "== signoff run $$configuration"; \
@@ -31,12 +38,21 @@ signoff: extract
 	done
 
 # DESIGN AIDS
-sim: extract
+sim: extract model
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]"; exit 1; }
 	$(SIGNOFF) sim signoff/thistle.toml $(BENCH) --corner $(CORNER)
 
 lengths:
 	tclsh scripts/ladder_lengths.tcl
+
+# The study runs the model's equations over random resistor draws and
+# rewrites doc/study.md and doc/study.png.
+study:
+	tclsh scripts/study.tcl
+
+# The datasheet's plots, from the last signoff run.
+plots:
+	tclsh scripts/plots.tcl build/signoff/thistle/spec
 
 # The table is written whatever the verdict, and the target then fails with the run.
 crossings: layout

@@ -35,14 +35,18 @@ namespace eval bench {
 # With --at ladder the figures are the core's own, at its ladder node, for a
 # configuration that holds thistle_core alone; the buffer and bias then come
 # from their schematics.
-foreach {option value} $argv {
-    if {$option eq "--order" && $value in {gray natural}} {
-        set bench::order $value
-    } elseif {$option eq "--at" && $value in {output ladder}} {
-        set bench::at $value
-    } else {
-        puts "linearity: usage: tclsh scripts/linearity_bench.tcl ?--order gray|natural? ?--at output|ladder?"
-        exit 1
+# The model bench sources this file for its procedures alone.
+set bench::main [expr {[info script] eq $::argv0}]
+if {$bench::main} {
+    foreach {option value} $argv {
+        if {$option eq "--order" && $value in {gray natural}} {
+            set bench::order $value
+        } elseif {$option eq "--at" && $value in {output ladder}} {
+            set bench::at $value
+        } else {
+            puts "linearity: usage: tclsh scripts/linearity_bench.tcl ?--order gray|natural? ?--at output|ladder?"
+            exit 1
+        }
     }
 }
 
@@ -164,7 +168,7 @@ proc bench::WriteDeck {path header netlist} {
 
 # NGSPICE
 
-proc bench::Start {directory deck} {
+proc bench::Start {directory deck {extra {}}} {
     variable pipe
     variable log
 
@@ -181,6 +185,12 @@ proc bench::Start {directory deck} {
     Spice "set numdgt=12"
     foreach library {psp103 psp103_nqs r3_cmc mosvar} {
         set file [file join $models $library.osdi]
+        if {![file readable $file]} {
+            error "OSDI library $file is missing"
+        }
+        Spice "osdi $file"
+    }
+    foreach file $extra {
         if {![file readable $file]} {
             error "OSDI library $file is missing"
         }
@@ -249,9 +259,11 @@ proc bench::Spice {command} {
 }
 
 # Read the vectors of the last analysis into one dict a point.
-proc bench::Points {name} {
-    variable probes
+proc bench::Points {name {probes {}} {keys {code out ladder inp supply rtop rbot replica kelvin source pin vref_side node}}} {
     variable log
+    if {$probes eq ""} {
+        set probes $bench::probes
+    }
 
     set file [file join $::env(SIGNOFF_DIR) $name.txt]
     file delete $file
@@ -267,7 +279,6 @@ proc bench::Points {name} {
     if {$names ne $probes} {
         error "data of $name has columns {$names}, expected {$probes}"
     }
-    set keys {code out ladder inp supply rtop rbot replica kelvin source pin vref_side node}
     set points {}
     foreach row [lrange $rows 1 end] {
         set values [lrange $row 1 end]
@@ -661,16 +672,22 @@ proc bench::Run {} {
     return $figures
 }
 
-if {[catch {bench::Run} figures]} {
-    bench::Stop
-    puts "linearity: $figures"
-    puts "linearity: no figure printed"
-    exit 1
-}
-foreach {name value} $figures {
-    if {[string is integer -strict $value]} {
-        puts "$name = $value"
-    } else {
-        puts [format "%s = %.6g" $name $value]
+proc bench::Print {figures} {
+    foreach {name value} $figures {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts [format "%s = %.6g" $name $value]
+        }
     }
+}
+
+if {$bench::main} {
+    if {[catch {bench::Run} figures]} {
+        bench::Stop
+        puts "linearity: $figures"
+        puts "linearity: no figure printed"
+        exit 1
+    }
+    bench::Print $figures
 }
