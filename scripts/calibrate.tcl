@@ -347,3 +347,278 @@ proc calibrate::trim {measure} {
     dict set result calls $calls
     return $result
 }
+
+# MEASUREMENT FILE
+
+# A tester logs one line per measurement at 3.3 V and 27 C, the four trim
+# words in the order of bits 9, 8, 7 and 6, the code, then out in volts:
+#
+#   # trim9 trim8 trim7 trim6 code out_v
+#   16 16 16 16 64 0.077748
+#   16 16 16 16 127 0.151429
+#   7 16 16 16 8 0.012456
+#   7 16 16 16 520 0.611320
+#
+# Spaces, tabs or commas separate the fields, and # starts a comment. Words
+# (0 to 31) and codes (0 to 1023) are plain decimal integers. Lines may come
+# in any order. Codes 64, 127 and 8 are measured with every word at 16, and
+# the contribution of a bit at a word is the difference of codes 8 + 2^bit
+# and 8 with that word set and the others at 16. Any other setting is refused,
+# since calibrate::choose has no use for it.
+
+proc calibrate::Fields {text} {
+    if {[string first , $text] >= 0} {
+        return [lmap field [split $text ,] {string trim $field}]
+    }
+    regexp -all -inline {\S+} $text
+}
+
+# Return words (bits 9 to 6), code and volts of one line, or fail with the
+# reason. scan reads leading zeros as decimal, where expr would read octal.
+proc calibrate::Reading {fields} {
+    variable last_word
+
+    if {[llength $fields] != 6} {
+        error "has [llength $fields] fields, not the 6 of trim9 trim8 trim7 trim6 code out_v"
+    }
+    set words {}
+    foreach name {trim9 trim8 trim7 trim6 code} field [lrange $fields 0 4] {
+        set limit [expr {$name eq "code" ? 1023 : $last_word}]
+        if {![regexp {^[0-9]{1,6}$} $field]} {
+            error "$name '$field' is not a whole number"
+        }
+        scan $field %d value
+        if {$value > $limit} {
+            error "$name $value is out of range 0 to $limit"
+        }
+        lappend words $value
+    }
+    set code [lindex $words end]
+    set field [lindex $fields 5]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$} $field]} {
+        error "out_v '$field' is not a number in volts"
+    }
+    scan $field %f volts
+    list [lrange $words 0 3] $code $volts
+}
+
+# The bit whose word a setting moves, "" when every word is at 16, or an
+# error when a line cannot serve the calibration.
+proc calibrate::Moved {words code} {
+    variable trimmed
+    variable nominal
+    variable base_code
+
+    set moved {}
+    foreach bit $trimmed word $words {
+        if {$word != $nominal} {
+            lappend moved $bit
+        }
+    }
+    if {[llength $moved] > 1} {
+        error "moves the words of bits [join $moved {, }], but only one word may leave $nominal"
+    }
+
+    set measures [dict create]
+    foreach bit $trimmed {
+        dict set measures [expr {$base_code + (1 << $bit)}] $bit
+    }
+    if {$code in {64 127}} {
+        if {$moved ne ""} {
+            error "code $code is measured with every word at $nominal"
+        }
+    } elseif {$code != $base_code && ![dict exists $measures $code]} {
+        set codes [lsort -integer [concat 64 127 $base_code [dict keys $measures]]]
+        error "code $code is not one the calibration uses ([join $codes {, }])"
+    } elseif {$code != $base_code && $moved ne "" && [dict get $measures $code] != $moved} {
+        error "code $code measures bit [dict get $measures $code], but the word of bit $moved is moved"
+    }
+    return $moved
+}
+
+# Return the table for choose and the count of measurements. Every failure
+# names the file and, where there is one, the line.
+proc calibrate::ReadMeasurements {path} {
+    variable trimmed
+    variable nominal
+    variable last_word
+    variable base_code
+
+    if {[catch {open $path r} channel]} {
+        error "calibrate: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    # lines
+    set readings [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set content [string trim [lindex [split $line #] 0]]
+        if {$content eq ""} {
+            continue
+        }
+        if {[catch {
+            lassign [Reading [Fields $content]] words code volts
+            Moved $words $code
+        } message]} {
+            error "calibrate: $path line $number: $message"
+        }
+        set key [list $words $code]
+        if {[dict exists $readings $key]} {
+            error "calibrate: $path line $number: repeats the setting of line [lindex [dict get $readings $key] 0]"
+        }
+        dict set readings $key [list $number $volts]
+    }
+
+    # scale
+    set centre [lrepeat 4 $nominal]
+    set at_centre [dict create]
+    foreach code [list 64 127 $base_code] {
+        if {![dict exists $readings [list $centre $code]]} {
+            error "calibrate: $path: no code $code with every word at $nominal"
+        }
+        dict set at_centre $code [dict get $readings [list $centre $code]]
+    }
+    lassign [dict get $at_centre 64] line_64 v64
+    lassign [dict get $at_centre 127] line_127 v127
+    set lsb_ref [expr {($v127 - $v64) / 63.0}]
+    if {$lsb_ref <= 0} {
+        error "calibrate: $path lines $line_64 and $line_127: code 127 does not read above code 64"
+    }
+
+    # contributions
+    set table [dict create lsb_ref $lsb_ref]
+    set index 0
+    foreach bit $trimmed {
+        set code [expr {$base_code + (1 << $bit)}]
+        set measured {}
+        for {set word 0} {$word <= $last_word} {incr word} {
+            set words [lreplace $centre $index $index $word]
+            set base [list $words $base_code]
+            set top [list $words $code]
+            if {[dict exists $readings $top] && [dict exists $readings $base]} {
+                lappend measured $word \
+                    [expr {[lindex [dict get $readings $top] 1] - [lindex [dict get $readings $base] 1]}]
+            } elseif {[dict exists $readings $top]} {
+                error "calibrate: $path line [lindex [dict get $readings $top] 0]: code $code at words [join $words] has no code $base_code beside it"
+            } elseif {[dict exists $readings $base] && $word != $nominal} {
+                error "calibrate: $path line [lindex [dict get $readings $base] 0]: code $base_code at words [join $words] has no code $code beside it"
+            }
+        }
+        if {[dict size $measured] == 1} {
+            error "calibrate: $path: bit $bit needs at least two measured words, but has only word [dict keys $measured]"
+        } elseif {[dict size $measured] == 0} {
+            error "calibrate: $path: bit $bit needs at least two measured words, but has none"
+        }
+        dict set table bit$bit $measured
+        incr index
+    }
+
+    list $table [dict size $readings]
+}
+
+# RESULT
+
+proc calibrate::Report {result lsb_ref count} {
+    variable trimmed
+
+    set full_scale [dict get $result full_scale]
+    set lines {}
+    lappend lines [format "measurements  %d" $count]
+    lappend lines [format "lsb_ref       %.6f mV, from codes 64 and 127" [expr {1e3 * $lsb_ref}]]
+    lappend lines [format "full scale    %.6f V, %.3f LSB_ref" $full_scale [expr {$full_scale / $lsb_ref}]]
+    lappend lines ""
+    lappend lines "bit  word  fuses 4..0  error"
+    foreach bit $trimmed {
+        set word [dict get $result words $bit]
+        lappend lines [format "%3d  %4d  %10s  %+.3f LSB_ref" $bit $word \
+            [format %05b $word] [dict get $result error_lsb $bit]]
+    }
+    lappend lines ""
+    set ends [lmap bit [dict get $result out_of_range] {
+        format "bit %d (word %d)" $bit [dict get $result words $bit]
+    }]
+    lappend lines "out of range  [expr {$ends eq "" ? "none" : [join $ends {, }]}]"
+    set unreachable [lmap bit [dict get $result unreachable] {format "bit %d" $bit}]
+    lappend lines "unreachable   [expr {$unreachable eq "" ? "none" : [join $unreachable {, }]}]"
+    return "[join $lines \n]\n"
+}
+
+proc calibrate::Calibrate {path} {
+    lassign [ReadMeasurements $path] table count
+    if {[catch {choose $table} result]} {
+        regsub {^calibrate: } $result {} message
+        error "calibrate: $path: $message"
+    }
+    Report $result [dict get $table lsb_ref] $count
+}
+
+# MEASUREMENT PLAN
+
+proc calibrate::Plan {} {
+    variable trimmed
+    variable nominal
+    variable last_word
+    variable base_code
+
+    set centre [lrepeat 4 $nominal]
+    set settings [list [list {*}$centre 64] [list {*}$centre 127] [list {*}$centre $base_code]]
+    set index 0
+    foreach bit $trimmed {
+        for {set word 0} {$word <= $last_word} {incr word} {
+            set words [lreplace $centre $index $index $word]
+            if {$word != $nominal} {
+                lappend settings [list {*}$words $base_code]
+            }
+            lappend settings [list {*}$words [expr {$base_code + (1 << $bit)}]]
+        }
+        incr index
+    }
+
+    set lines [list \
+        "# Generated by tclsh scripts/calibrate.tcl --plan." \
+        "# Measure out at 3.3 V and 27 C for each setting below and append it in volts" \
+        "# as a sixth field, then run tclsh scripts/calibrate.tcl FILE." \
+        "#" \
+        "# Every word 0 to 31 of every trimmed bit is measured, so the plan can run" \
+        "# blind: 4 bits x 32 words x 2 codes, plus codes 64 and 127, with the one" \
+        "# code 8 line at words 16 serving every bit, [llength $settings] settings in all." \
+        "# A shorter plan measures words 0, 16 and 31 of a bit, then words towards its" \
+        "# target until two adjacent words bracket it, as calibrate::trim does. It needs" \
+        "# the readings as they come, and the MSB first, since the other targets follow" \
+        "# the calibrated MSB." \
+        "#" \
+        "# trim9 trim8 trim7 trim6 code"]
+    foreach setting $settings {
+        lappend lines [join $setting]
+    }
+    return "[join $lines \n]\n"
+}
+
+# ENTRY POINT
+
+proc calibrate::Main {arguments} {
+    set argument [lindex $arguments 0]
+    if {$argument eq "--plan" && [llength $arguments] == 1} {
+        puts -nonewline [Plan]
+        return 0
+    }
+    if {[llength $arguments] != 1 || [string match -* $argument]} {
+        puts stderr "usage: tclsh scripts/calibrate.tcl FILE | --plan"
+        return 2
+    }
+
+    if {[catch {Calibrate $argument} text]} {
+        puts stderr $text
+        return 1
+    }
+    puts -nonewline $text
+    return 0
+}
+
+# Run only as a command, so that benches and tests can source this file.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [calibrate::Main $::argv]
+}
