@@ -30,6 +30,8 @@ rroutevss 0 vsscore {route_vss_ohm}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let codes = vector(3)
 let codes[0] = 8
 let codes[1] = 512
@@ -57,6 +59,7 @@ while index < 3
   let gain = -v(out) / v(inn)
   let gain_db = vdb(gain)
   let gain_phase = cph(gain) * 180 / pi
+  wrdata loop_code{$&code}.txt gain_db gain_phase
   let unity = -1
   meas ac unity when gain_db=0 fall=1
   meas ac phase_unity find gain_phase at=unity

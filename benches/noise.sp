@@ -40,6 +40,13 @@ end
 * its input source, which sets only the input-referred plot.
 alter @vrefsource[acmag] = 1
 noise v(out) vrefsource dec 50 10 100k
+
+* SPECTRUM FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+
 setplot noise2
 let noise = onoise_total * 1e6
 if $live = 1

@@ -37,6 +37,11 @@ meas tran ibias_final avg ibias from=75u to=80u
 meas tran nominal_final avg nominal from=75u to=80u
 meas tran ibias_start when ibias=0.95*ibias_final cross=1 from=20u
 
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata wake_transient.txt v(out) ibias v(pd)
+
 * SETTLING
 * The last crossing of either edge of the band is the time out entered it for good.
 let low_time = -1
