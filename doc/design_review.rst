@@ -31,7 +31,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - Unequal vref-side and vss-side switches break superposition by 0.34 LSB.
      - medium
      - Switches sized for under 24 ohm at 3.0 V and -40 C on the vref side, with the vss side within 5 ohm.
-     - The linearity bench prints the vref side of the bit-9 switch (18.2 ohm at tt, 20.0 at ss_cold, 20.2 at ff_hot). At the crossing of ss, 3.0 V and 125 C it reaches 37.8 ohm, and row inl_ss_hot holds INL there (0.113 LSB). The vss side is no longer printed, since at code 511 the reference current also returns through the calibration ladders.
+     - The linearity bench prints the vref side of the bit-9 switch (18.3 ohm at tt, 20.0 at ss_cold, 20.2 at ff_hot). At the crossing of ss, 3.0 V and 125 C it reaches 37.8 ohm, and row inl_ss_hot holds INL there (0.113 LSB). The vss side is no longer printed, since at code 511 the reference current also returns through the calibration ladders.
    * - R5
      - The reference current peaks at alternating codes and at calibration words near 11 and 21.
      - medium

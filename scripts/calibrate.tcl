@@ -29,7 +29,7 @@ proc calibrate::Finite {value} {
 # Refuse leading zeros, which Tcl 8.6 reads as octal.
 proc calibrate::Word {word} {
     variable last_word
-    expr {[regexp {^(0|[1-9][0-9]?)$} $word] && $word <= $last_word}
+    expr {[regexp {^(0|[1-9][0-9]{0,5})$} $word] && $word <= $last_word}
 }
 
 # A dict built from a string keeps the last of two equal keys, which would
@@ -106,7 +106,7 @@ proc calibrate::ReadTable {table} {
         set pairs {}
         dict for {word value} $measured {
             if {![Word $word]} {
-                error "calibrate: bit$bit has '$word', which is not a trim word 0 to 31"
+                error "calibrate: bit$bit has '$word', which is not a trim word 0 to $calibrate::last_word"
             }
             if {![Finite $value]} {
                 error "calibrate: bit$bit word $word contribution is not a finite number: '$value'"
