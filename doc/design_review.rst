@@ -26,12 +26,12 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - Shared vref or vss rail resistance adds INL that a capacitance-only extraction does not show.
      - high
      - vref and the ladder's vss reach the switches on star routes. The layout script computes every route's resistance from its drawn shapes, the kit's sheet resistances and its via resistance, and every bench that holds the drawn core puts the shared vref and vss routes in series with those pins (see R12).
-     - Test routes-2.1 to routes-2.7 and the make target routes on the drawn core (shared routes 0.26 and 0.46 ohm, each group of branch and leg routes equal within 0.06 ohm), and the linearity rows on the extraction.
+     - Test routes-2.1 to routes-2.7 and the make target routes on the drawn core (shared routes 0.26 and 0.46 ohm, each group of branch and leg routes equal within 0.06 ohm), and the linearity and model rows on the extraction, whose benches hold the shared routes.
    * - R4
      - Unequal vref-side and vss-side switches break superposition by 0.34 LSB.
      - medium
      - Switches sized for under 24 ohm at 3.0 V and -40 C on the vref side, with the vss side within 5 ohm.
-     - The linearity bench prints the vref side of the bit-9 switch (18.3 ohm at tt, 20.0 at ss_cold, 20.2 at ff_hot). At the crossing of ss, 3.0 V and 125 C it reaches 37.8 ohm, and row inl_ss_hot holds INL there (0.113 LSB). The vss side is no longer printed, since at code 511 the reference current also returns through the calibration ladders.
+     - The linearity bench prints the vref side of the bit-9 switch (18.3 ohm at tt, 20.0 at ss_cold, 20.2 at ff_hot). At the crossing of ss, 3.0 V and 125 C it reaches 37.8 ohm, and row inl_ss_hot holds INL there (0.113 LSB). The vss side is no longer printed, since at code 511 the reference current also returns through the calibration ladders. The model bench fits the weights over the whole code sweep, and row model holds the model to the extracted core within 0.104 LSB at every corner.
    * - R5
      - The reference current peaks at alternating codes and at calibration words near 11 and 21.
      - medium

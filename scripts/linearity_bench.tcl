@@ -664,6 +664,10 @@ proc bench::Run {} {
             agreement_s [expr {($checked - $finished) / 1e3}]
     }
 
+    Checked $figures
+}
+
+proc bench::Checked {figures} {
     foreach {name value} $figures {
         if {![linearity::Finite $value]} {
             error "figure $name is not a number: '$value'"

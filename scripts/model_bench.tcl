@@ -347,12 +347,7 @@ proc model_bench::Run {} {
         small_signal_s [expr {($measured_small - $swept) / 1e3}] \
         model_s [expr {($finished - $measured_small) / 1e3}]
 
-    foreach {name value} $figures {
-        if {![linearity::Finite $value]} {
-            error "figure $name is not a number: '$value'"
-        }
-    }
-    return $figures
+    bench::Checked $figures
 }
 
 # Measure callback of calibrate::trim on the model's equations, which the

@@ -50,7 +50,8 @@ Every figure below comes from ngspice with the kit's models at the corners of si
 | startup, start_us | 10 us | 0.56 | 0.56 | 0.55 | 0.55 | 0.51 | 0.51 |
 | power-down current, ipd_ua | 1 uA | | | | | 0.020 | 0.016 |
 | supply plus reference, iq_ua | 400 uA | 160.4 | 160.4 | | | | |
-| model against transistors | 0.25 LSB | not built | not built | not built | not built | not built | not built |
+| model against transistors, error_lsb | 0.25 LSB | not run | 0.097 | not run | 0.102 | not run | 0.104 |
+| largest and smallest trim step, trim_step_max_lsb and trim_step_min_lsb | 0.3 and 0.2 LSB | not run | 0.262, 0.247 | not run | 0.262, 0.247 | not run | 0.262, 0.247 |
 
 The drawn core alone meets core_inl in `signoff run signoff/thistle_core.toml`, with INL at the ladder node of 0.047, 0.044 and 0.039 LSB at tt, ss_cold and ff_hot on the extraction. That run also shows zero DRC errors and an LVS match.
 
@@ -62,6 +63,35 @@ The crossings of process, supply, temperature and passives outside the CI corner
 
 Rows and parts still open are listed with their reasons in signoff/pending.
 
+## Model
+
+model/thistle_dac.va is a Verilog-A model of thistle_dac with the same pins, compiled by OpenVAF (`make model`). Its output is the offset plus vref times the sum of the set bits' weights, each trimmed bit's weight moved by its step times (word - 16). One pole and white plus flicker noise follow. The pins are read through a smooth threshold at half the supply and the output settles through an internal RC, since OpenVAF evaluates event functions wrongly.
+
+The model bench (scripts/model_bench.tcl) fits the model at each corner from block simulations of the same netlists as the other benches.
+
+- The ten weights come from a least-squares fit of the core's ladder voltage over codes 8 to 1015 with words 16.
+- Each trim step comes from its bit's contribution at words 0 and 31.
+- The offset is the fit's intercept plus the buffer's out - in at midscale, from its swept transfer.
+- The pole is the loop's unity-gain frequency at code 512, with the loop broken by a series source.
+- White and flicker noise are a least-squares fit to the output noise spectrum at code 512.
+
+It then runs the compiled model in ngspice and compares it with the transistors at every code from 8 to 1015, once with words 16 and once with words 12, 20, 10 and 22 on bits 6 to 9, which lean on every fitted step. The transistor side is the core and the buffer swept apart and combined through the buffer's transfer, checked against the whole circuit at eight codes. The bench also calibrates the fitted model with the project's procedure and prints its INL and DNL.
+
+| Figure of bench model in `signoff run signoff/thistle.toml`, extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| error_lsb, the worse of the two word sets | 0.097 | 0.102 | 0.104 |
+| error with words 16 | 0.023 | 0.030 | 0.057 |
+| trim steps of bits 6, 7, 8 and 9 (LSB) | 0.262, 0.254, 0.249, 0.247 | 0.262, 0.254, 0.249, 0.247 | 0.262, 0.253, 0.249, 0.247 |
+| offset (mV) | -0.015 | -0.017 | -0.040 |
+| pole, the loop's unity-gain frequency (kHz) | 2249 | 1919 | 2606 |
+| white noise (nV/sqrt(Hz)) and flicker corner (kHz) | 32.5, 3.83 | 29.6, 3.44 | 36.2, 4.23 |
+| noise 10 Hz to 100 kHz, transistors and compiled model (uV) | 12.09, 11.95 | 10.89, 10.76 | 13.66, 13.48 |
+| model INL and DNL after its own calibration (LSB) | 0.033, 0.047 | 0.037, 0.061 | 0.025, 0.024 |
+
+`make study` runs the model's equations over 500 resistor draws at the kit's rppd matching, with 0 to 4 trimmed MSBs and calibration ladders of 2 to 6 bits, beside the plan's yield bound and the paper's mean-INL formula adapted to an attenuated trim (doc/study.md). At the built four MSBs and 5 bits the mean INL after calibration is 0.135 LSB and the worst 0.241 LSB, and every draw meets the INL and DNL rows. Bit 9's error against the untrimmed bits' scale has a sigma of 0.90 LSB, where the plan estimated 0.5 LSB, so its span of about 4 LSB each way covers 4.4 sigma and the yield bound is 99.998%.
+
+The model's largest departure comes with the words away from 16, 0.097 to 0.104 LSB against 0.023 to 0.057 LSB with words 16. A deliberate slip in tests/faults/attenuator8_short.patch draws and netlists bit 8's attenuator at 11R in place of 27R. The fitted step of bit 8 then reads 0.504 LSB at tt (`signoff sim` of bench model on a patched copy), and row trim_step_max fails, which `signoff run` checks as fault attenuator8_short. The other planted faults are a dead bias start-up (tests/faults/dead_bias.patch), which the function, wake, startup and current benches refuse, and a layout slip (tests/faults/layout_leg_half.patch), which LVS catches.
+
 ## Layout
 
 thistle_core is drawn by layout/thistle_core.tcl, a Magic script that places the kit's rppd PCells (written by layout/pcells.py in KLayout) and Magic's transistor generators. The main-ladder units sit in one row, each leg's two halves and each pair of series units mirrored about the middle unit, with dummies at both ends. The calibration ladders and attenuators flank the array, and the bit switches and drivers sit below it on star routes for vref and vss.
@@ -72,11 +102,12 @@ The script also reports every route's resistance from its drawn length, width an
 
 ## Using it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Tcl 8.6, GNU make, Magic, Netgen, KLayout with a Python that imports klayout (`PYTHON_EXE`), and `signoff`, which is a required tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Tcl 8.6, GNU make, Magic, Netgen, KLayout with a Python that imports klayout (`PYTHON_EXE`), and `signoff`, which is a required tool. `make study` and `make plots` also need gnuplot (Debian's gnuplot-nox), and CI runs neither. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | the calibration and code sweep (bench linearity) and the whole-circuit transient (bench function) at tt, printing the words, INL and DNL |
+| `make model` | compiles model/thistle_dac.va into build/model/thistle_dac.osdi |
 | `make test` | the Tcl tests under tests/, the route check, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws thistle_core into build/layout/thistle_core.gds with its route report |
 | `make extract` | extracts the drawn core and merges its parallel fingers |
@@ -84,11 +115,15 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Tcl 8.6, GNU 
 | `make layout-plot` | the layout picture in doc/ |
 | `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner while designing |
 | `make lengths` | the nodal solution that sizes the ladder's resistor lengths |
+| `make study` | the model's INL after calibration against calibration length over random resistor draws, written to doc/study.md |
+| `make plots` | the datasheet's plots in doc/plots/, from the last `signoff run` |
 
 .ci/run installs the Debian packages it uses and calls `make test`.
 
 ## Documents
 
+- doc/datasheet.md is the datasheet, with the calibration procedure as a tester runs it.
+- doc/study.md holds the calibration-length study.
 - doc/design_review.rst keeps the design review's findings with the test or run that covers each one.
 - doc/failures/ holds a short note on each design failure met, with its cause and fix.
 - doc/crossings.md holds the crossings run.

@@ -1,0 +1,154 @@
+# Thistle-trim datasheet
+
+## Design
+
+Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2, built on sg13_hv devices only. It sets the reference of a buck or LDO loop from a 1.2 V reference, so one LSB is vref/1024 (1.172 mV). The core is an rppd R-2R ladder with transmission-gate bit switches. Each of the four most significant legs is split into two halves, and a 5-bit calibration ladder referenced to that leg's switch node drives the midpoint through an attenuator. One trim step moves the output by a quarter of an LSB, and because the trim follows its bit it corrects that bit's weight and not the offset. A PMOS-input two-stage Miller op-amp buffers the ladder into 10 pF, and a beta-multiplier bias of about 5 uA with its own start-up feeds it. We calibrate each part once at 3.3 V and 27 C and hold the four trim words as static fuse pins.
+
+## Pins
+
+The ports are those of the top level, thistle_dac.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | supply | ground, and the return of the ladder and the load |
+| vref | input | 1.2 V reference, from a source of 1 ohm or less |
+| out | output | buffered ladder voltage into up to 10 pF, pulled to vss in power-down |
+| pd | input | power-down, active high |
+| code0 to code9 | input | DAC code, code0 the least significant bit, static CMOS levels |
+| trim6_0 to trim6_4 | input | calibration word of bit 6, trim6_0 the least significant bit |
+| trim7_0 to trim7_4 | input | calibration word of bit 7 |
+| trim8_0 to trim8_4 | input | calibration word of bit 8 |
+| trim9_0 to trim9_4 | input | calibration word of bit 9 |
+
+Word 16 (10000) is the nominal trim of every bit. Inside thistle_dac the drawn core reaches the vref and vss pins through the shared segments of its star routes, 0.26 and 0.46 ohm by the layout's route report. thistle_dac carries them as the resistors rroutevref and rroutevss, and every bench that holds the drawn core simulates them. Any resistance the integrator adds in series with vref acts in the same way, turning the ladder's code-dependent reference current into INL, so the vref route from the reference to the pin should stay well under 1 ohm.
+
+## Operating conditions
+
+| Quantity | Condition |
+|---|---|
+| Supply, vdd | 3.0 to 3.6 V |
+| Reference, vref | 1.2 V, source resistance 1 ohm or less, noiseless in the noise figure |
+| Temperature | -40 to 125 C |
+| Load on out | 10 pF, capacitive only |
+| Codes over which INL and DNL hold | 8 to 1015 |
+| Trim words | found at 3.3 V and 27 C, then held over supply and temperature |
+| pd | high for power-down, low for operation, a static CMOS level |
+
+No resistive load on out was simulated. Codes 0 to 7 and 1016 to 1023 are valid inputs, but linearity is neither specified nor checked there.
+
+With pd high every bit and trim switch goes to vss, which opens the reference path at every vref-side gate, the buffer and bias turn off and out is pulled to vss. After pd falls, out settles to within 0.5 LSB at code 1023 in the time the wake row gives below.
+
+The kit rates hv gates at 3.3 V, for gate lengths of 0.6 um and more. Every device whose gate can see the full supply is drawn at that length or longer, so at the top of the supply range these gates run about 10% above their rating.
+
+The reference and the control pins must not rise ahead of vdd. The bit switches' PMOS devices would otherwise forward-bias into an unpowered n-well, so the reference and every control pin should ramp with or after the supply.
+
+## Calibration
+
+We calibrate on the tester at 3.3 V and 27 C. The tester measures out at a list of trim word and code settings, and scripts/calibrate.tcl turns the readings into fuse words. Every figure is a difference of two codes, so the buffer's offset cancels:
+
+- LSB_ref, the scale of the untrimmed bits 0 to 5, is (V(127) - V(64))/63 with every word at 16.
+- The contribution of bit b at word w is V(8 + 2^b) - V(8), with that word at w and the other three at 16.
+- The word of bit 9 brings its contribution nearest 512 LSB_ref, and full scale is then twice that contribution.
+- Each of bits 8, 7 and 6 takes the word that brings it nearest its binary share of that full scale.
+
+The steps on the tester are these.
+
+1. `tclsh scripts/calibrate.tcl --plan > plan.txt` prints the settings, one a line as trim9 trim8 trim7 trim6 code.
+2. The tester measures out at each setting and appends it in volts as a sixth field. Spaces, tabs or commas separate the fields, # starts a comment and the lines may come in any order.
+3. `tclsh scripts/calibrate.tcl measured.txt` prints the four words and each bit's remaining error.
+4. The words are blown into the fuses, the printed bits going to trimB_4 down to trimB_0.
+
+The plan measures every word of every trimmed bit, 4 bits x 32 words x 2 codes plus codes 64 and 127, with one code-8 reading at words 16 serving all four bits, 255 settings in all. It can run blind. The script picks the nearest word among those measured, so a shorter plan also works if it holds words 0, 16 and 31 of each bit and the two adjacent words that bracket each target. Those words depend on the readings, and bit 9 must come first because the other targets follow it.
+
+The script exits with status 1 and names the file, and the line where there is one, when the file is missing, a line is garbled or not numeric, a word or code is out of range, a setting is repeated or cannot serve the calibration, code 64, 127 or 8 at words 16 is missing, or a bit has fewer than two measured words. It also fails on a trim response that is not monotonic or spans less than half a step.
+
+As an example we ran it on tests/cases/contributions_linear.txt, a table of the full plan that the procedure's tests build from a linear ladder model. In that model bits 0 to 5 are 0.2% light, bits 6 to 9 weigh 63.7, 128.9, 255.3 and 513.1 LSB at word 16 with steps of 0.26, 0.24, 0.27 and 0.23 LSB a word, and the buffer adds 3.1 mV. `tclsh scripts/calibrate.tcl tests/cases/contributions_linear.txt` prints:
+
+```
+measurements  255
+lsb_ref       1.169540 mV, from codes 64 and 127
+full scale    1.197728 V, 1024.102 LSB_ref
+
+bit  word  fuses 4..0  error
+  9     7       00111  +0.051 LSB_ref
+  8    17       10001  +0.055 LSB_ref
+  7    11       01011  -0.057 LSB_ref
+  6    17       10001  +0.081 LSB_ref
+
+out of range  none
+unreachable   none
+```
+
+The error is the bit's remaining distance from its target, which stays within about half a trim step when the target is reachable. A word of 0 or 31 is listed as out of range. A bit whose target lies beyond the span of its measured words is listed as unreachable, and it keeps a larger error, so the part's INL must be checked before it is accepted. This entry point is run by hand, and a production trim flow is not built.
+
+## Model
+
+model/thistle_dac.va has the pins of thistle_dac and gives out as the offset plus vref times the sum of the set bits' weights, each of bits 6 to 9 moved by its trim step times (word - 16), through one pole, with white and flicker noise. `make model` compiles it with OpenVAF into build/model/thistle_dac.osdi, which ngspice loads with `osdi` before the netlist. An instance takes an N name and a model card of type thistle_dac.
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| weight0 to weight9 | bit weights at word 16, as fractions of V(vref, vss) | 2^b / 1024 |
+| step6 to step9 | trim step, fraction of V(vref, vss) per word | 0.25 / 1024 |
+| offset | output offset, V | 0 |
+| pole | output pole, Hz | 1 MHz |
+| white, flicker | output noise, white + flicker / f in V^2/Hz | 1e-15, 1e-13 |
+
+The model bench fits every parameter at each corner and writes its card into model.sp of its run folder. At tt the fitted pole is 2.25 MHz, the white noise 32.5 nV/sqrt(Hz) and the flicker corner 3.8 kHz. The model draws no supply or reference current and has no bias start-up.
+
+## Results
+
+Every figure comes from ngspice with the kit's models. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The schematic figures come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, with BENCH the row's bench, where every block is a schematic. The extracted figures come from `signoff run signoff/thistle.toml`, where thistle_core is its Magic extraction with parallel fingers merged and the buffer and bias are schematics with estimated wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
+
+| Row | Bench | Limit | Schematic | Extracted | Model |
+|---|---|---|---|---|---|
+| INL after calibration, inl_lsb | linearity | at most 1.0 LSB | 0.063, 0.056, 0.106 | 0.063, 0.056, 0.106 | 0.033, 0.037, 0.025 |
+| DNL after calibration, dnl_lsb | linearity | at most 0.75 LSB | 0.052, 0.066, 0.034 | 0.052, 0.066, 0.034 | 0.047, 0.061, 0.024 |
+| smallest step, step_min_lsb | linearity | 0 LSB or more | 0.972, 0.973, 0.967 | 0.972, 0.973, 0.967 | - |
+| INL, DNL and smallest step on 16 mismatch samples at tt | linearity | 1.0, 0.75, 0 LSB | not run | 0.229, 0.299, 0.701 | - |
+| function, track_lsb | function | at most 1.0 LSB | 0.063, 0.052, 0.107 | 0.063, 0.052, 0.107 | - |
+| noise, noise_uv | noise | at most 40 uV | 12.1, 10.9, 13.7 | 12.1, 10.9, 13.7 | 11.9, 10.8, 13.5 |
+| phase margin, pm_deg | loop | at least 55 deg | 71.5, 74.1, 67.4 | 71.6, 74.2, 67.5 | - |
+| wake, wake_us | wake | at most 20 us | 0.98, 1.16, 0.85 | 0.98, 1.16, 0.85 | - |
+| startup, start_us | startup | at most 10 us | 0.56, 0.55, 0.51 | 0.56, 0.55, 0.51 | - |
+| power-down current at ff_hot, ipd_ua | pdcurrent | at most 1 uA | 0.020 | 0.016 | - |
+| supply plus reference at tt, iq_ua | current | at most 400 uA | 160.4 | 160.4 | - |
+| model against transistors, error_lsb | model | at most 0.25 LSB | not run | 0.097, 0.102, 0.104 | - |
+| largest trim step, trim_step_max_lsb | model | at most 0.3 LSB | not run | 0.262, 0.262, 0.262 | - |
+| smallest trim step, trim_step_min_lsb | model | at least 0.2 LSB | not run | 0.247, 0.247, 0.247 | - |
+
+The model column comes from the model bench in `signoff run signoff/thistle.toml`, which fits model/thistle_dac.va to the extracted core with the buffer and bias schematics at each corner and runs the compiled model. Its INL and DNL follow the model's own calibration at the corner, where the transistor figures hold words found at 3.3 V and 27 C. Its noise is the compiled model's .noise over the same band. The model has no bias start-up, supply current or loop of its own, so those rows have no model figure. The model row and the trim step rows judge the fit and are shown in the extracted column, where CI runs them. The trim steps of bits 6 to 9 are 0.262, 0.254, 0.249 and 0.247 LSB at tt and move by under 0.001 LSB over the corners.
+
+The drawn core alone meets core_inl in `signoff run signoff/thistle_core.toml`, with INL at the ladder node of 0.047, 0.044 and 0.039 LSB at tt, ss_cold and ff_hot on the extraction. At the crossing of ss, 3.0 V and 125 C, row inl_ss_hot of `signoff run signoff/thistle.toml` gives 0.113 LSB on the extraction.
+
+Before calibration the 16 samples of `signoff run signoff/thistle.toml` reach 0.908 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16.
+
+Gain error and offset are untrimmed, printed and not held to a limit. The linearity bench prints them as gain_error_pct and offset_mv, and at tt in `signoff run signoff/thistle.toml` the gain error is -1.60% and the offset 0.007 mV. On the 16 samples of that run the buffer's offset reaches 0.74 mV.
+
+## Plots
+
+The plots under doc/plots/ are drawn by `make plots` from the benches of the last `signoff run signoff/thistle.toml`.
+
+![INL and DNL at tt](plots/linearity_tt.png)
+
+The linearity bench's calibrated code sweep at tt, from code 8 to 1015.
+
+![INL and DNL of a mismatch sample](plots/linearity_sample.png)
+
+One of the 16 mismatch samples at tt, where the calibration has words away from 16 to correct.
+
+![Output noise](plots/noise.png)
+
+The output noise density at code 512 from the noise bench, integrated from 10 Hz to 100 kHz for noise_uv.
+
+![Wake-up](plots/wake.png)
+
+The wake bench's release of pd at code 1023, with out and the bias current.
+
+![Loop gain](plots/loop.png)
+
+The buffer's loop gain and phase into 10 pF at codes 8, 512 and 1015 from the loop bench.
+
+![thistle_core layout](thistle_core_layout.png)
+
+The drawn thistle_core, with the unit array in one row, the calibration ladders and attenuators at its sides and the bit switches and drivers below it.
