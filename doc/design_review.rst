@@ -56,7 +56,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - A .dc code sweep jumped to a false solution (out at vdd, 0.64 A) and kept it.
      - high
      - Every swept point is checked, and a failing point withholds the figure.
-     - Benches current and linearity screen every swept point, and test screen-1.2 feeds the screen such a sweep. The linearity bench now sweeps the core and the buffer apart (see R14), which avoided the false solution on all 16 samples at tt.
+     - Benches current, linearity and model screen every swept point, and test screen-1.2 feeds the screen such a sweep. The linearity bench now sweeps the core and the buffer apart (see R14), which avoided the false solution on all 16 samples at tt.
    * - R9, R13
      - The bias start-up has no operating point at ss_cold, so .op of the buffer with its bias fails.
      - high
@@ -80,8 +80,8 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R14
      - A whole-DAC code sweep takes minutes.
      - high
-     - The linearity and current benches sweep the core with the buffer held and the buffer's transfer alone, and combine them, which is exact at DC. The DC benches read the extracted core with parallel fingers merged and without its capacitors, and the linearity bench sets a 1 Tohm shunt on every node (doc/failures/extracted-sweep-speed.md).
-     - The linearity bench prints each phase's time and agreement_lsb (under 1e-4 LSB at the corners and on the 16 samples), the current bench prints agreement_ua (under 1e-6 uA at tt), and tests transfer-1.1 to transfer-2.6, fingers-2.1 to fingers-2.6 and dc_netlist-1.1 to dc_netlist-1.3 cover the steps. One linearity run takes 2 to 14 minutes on the extraction.
+     - The linearity, current and model benches sweep the core with the buffer held and the buffer's transfer alone, and combine them, which is exact at DC. The DC benches read the extracted core with parallel fingers merged and without its capacitors, and the linearity bench sets a 1 Tohm shunt on every node (doc/failures/extracted-sweep-speed.md).
+     - The linearity bench prints each phase's time and agreement_lsb (under 1e-4 LSB at the corners and on the 16 samples), the current bench prints agreement_ua (under 1e-6 uA at tt), the model bench prints agreement_lsb (under 1e-4 LSB at the corners), and tests transfer-1.1 to transfer-2.6, fingers-2.1 to fingers-2.6 and dc_netlist-1.1 to dc_netlist-1.3 cover the steps. One linearity run takes 2 to 14 minutes on the extraction.
    * - Crossings
      - At ss, 3.0 V and 125 C the bit switches reach 38 ohm on the vref side, over the 24 ohm of R4.
      - low
