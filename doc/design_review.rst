@@ -46,7 +46,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - A dead bias is a DC solution, and a dead buffer passes the noise row.
      - medium
      - Benches that start from an operating point withhold their figure when the bias is under 80% of nominal or out - inp exceeds 5 mV.
-     - The guards of benches noise and loop, and the planted fault dead_bias (below).
+     - The guards of benches noise and loop, the same guard on the model bench's loop and noise operating point, and the planted fault dead_bias (below).
    * - Second review, case 1
      - A bias that never starts passes function, wake, startup and current, since each compares the circuit with its own final state.
      - high
