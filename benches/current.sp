@@ -3,10 +3,8 @@ thistle-trim supply plus reference current over every code
 .include $ROOT/benches/dac_pins.spice
 .include $ROOT/build/layout/thistle_core_routes.spice
 
-* scripts/dc_deck.tcl supplies the models and thistle_core; the buffer and
-* bias come from their schematics.
-.include $ROOT/ip/thistle_buffer.spice
-.include $ROOT/ip/thistle_bias.spice
+* scripts/dc_deck.tcl supplies the models and the three blocks, the core
+* without its capacitors.
 
 * SUPPLY, POWER-DOWN AND CODE
 * pd is released in the transient; the dc value holds it low for the code sweeps.
@@ -23,7 +21,7 @@ vcode codeval 0 725
 xcore vdd vsscore vrefcore ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
 + trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core
-xbuffer vdd 0 inp out pd ibias thistle_buffer
+xbuffer vdd 0 inp out out pd ibias thistle_buffer
 xbias vdd 0 pd ibias thistle_bias
 cibias ibias 0 20f
 rroutevref vref vrefcore {route_vref_ohm}

@@ -1,4 +1,4 @@
-.subckt thistle_opamp vdd vss inp inn out pd ibias
+.subckt thistle_buffer vdd vss inp fb out pd ibias
 
 * POWER-DOWN INVERTER
 Xinvp pdb pd vdd vdd sg13_hv_pmos w=0.5u l=1u        ; minimum width, long since it holds vdd in power-down
@@ -13,7 +13,7 @@ Xcascn cascode cascode vss vss sg13_hv_nmos w=4.5u l=5u ; narrow diode, leaves a
 
 * INPUT STAGE
 Xtail tail pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; two units as one device, 10 uA, 0.5 V of Vds left at 1.19 V input and 3.0 V
-Xinn mirror inn tail vdd sg13_hv_pmos w=100u l=4u ng=10  ; 400 um2 for flicker noise, bulk at vdd keeps 0.6 V of Vds at 9 mV input
+Xinn mirror fb tail vdd sg13_hv_pmos w=100u l=4u ng=10  ; 400 um2 for flicker noise, bulk at vdd keeps 0.6 V of Vds at 9 mV input
 Xinp first inp tail vdd sg13_hv_pmos w=100u l=4u ng=10   ; matched to Xinn
 Xmirrord mirrorlow mirror vss vss sg13_hv_nmos w=24u l=8u ; long L keeps flicker low, W/L 3 keeps Vdsat near 0.2 V
 Xmirrorf firstlow mirror vss vss sg13_hv_nmos w=24u l=8u  ; matched to Xmirrord
@@ -38,7 +38,7 @@ Xpdout out pd vss vss sg13_hv_nmos w=2u l=0.6u       ; discharges 10 pF in well 
 
 * ESTIMATED WIRING
 Cwireinp inp vss 5f
-Cwireinn inn vss 5f
+Cwirefb fb vss 5f
 Cwiretail tail vss 5f
 Cwiremirror mirror vss 5f
 Cwiremirrorlow mirrorlow vss 2f
@@ -48,8 +48,4 @@ Cwirecomp comp vss 5f
 Cwirepbias pbias vss 5f
 Cwirecascode cascode vss 5f
 Cwireout out vss 10f
-.ends thistle_opamp
-
-.subckt thistle_buffer vdd vss inp out pd ibias
-Xopamp vdd vss inp out out pd ibias thistle_opamp
 .ends thistle_buffer

@@ -74,15 +74,15 @@ proc model_bench::WriteSmallSignal {path header netlist} {
         "vcode codeval 0 $code" \
         "" \
         "* BLOCKS" \
-        "* Wired as in thistle_dac, with a series source in the op-amp's feedback" \
-        "* that breaks the loop for ac and is a short at DC and for .noise." \
+        "* Wired as in thistle_dac, with a series source from the buffer's out to" \
+        "* its fb pin that breaks the loop for ac and is a short at DC and for .noise." \
         "xcore vdd vsscore vrefcore ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9" \
         "+ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4" \
         "+ trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core" \
-        "xamp vdd 0 ladder inn out pd ibias thistle_opamp" \
+        "xamp vdd 0 ladder fb out pd ibias thistle_buffer" \
         "xbias vdd 0 pd ibias thistle_bias" \
         "cibias ibias 0 20f" \
-        "vinject inn out dc 0 ac 0" \
+        "vinject fb out dc 0 ac 0" \
         "rroutevref vref vrefcore {route_vref_ohm}" \
         "rroutevss 0 vsscore {route_vss_ohm}" \
         ".end"]
@@ -133,7 +133,7 @@ proc model_bench::SmallSignal {directory header netlist} {
 
     bench::Spice "alter @vinject\[acmag\] = 1"
     bench::Spice "ac dec 40 10 1g"
-    bench::Spice "let gain = -v(out)/v(inn)"
+    bench::Spice "let gain = -v(out)/v(fb)"
     bench::Spice "let gain_db = vdb(gain)"
     set unity [Read [bench::Spice "meas ac unity when gain_db=0 fall=1"] unity]
 

@@ -11,11 +11,11 @@ test dc_netlist-1.1 {only the named cell loses its capacitors} -body {
         "C1 a vss 1e-15"
         "Cw2 a b 3.9e-17"
         ".ends"
-        ".subckt thistle_opamp a b vss"
+        ".subckt thistle_buffer a b vss"
         "Cwire a vss 5f"
         "Xmiller a b cap_cmim w=52u l=52u"
         ".ends"} \n] thistle_core
-} -result ".subckt thistle_core a b vss\nX1 a b vss rppd w=1u l=93.145u\n.ends\n.subckt thistle_opamp a b vss\nCwire a vss 5f\nXmiller a b cap_cmim w=52u l=52u\n.ends"
+} -result ".subckt thistle_core a b vss\nX1 a b vss rppd w=1u l=93.145u\n.ends\n.subckt thistle_buffer a b vss\nCwire a vss 5f\nXmiller a b cap_cmim w=52u l=52u\n.ends"
 
 test dc_netlist-1.2 {a netlist without the cell fails} -body {
     dc_netlist::strip ".subckt other a b\n.ends" thistle_core
