@@ -61,20 +61,27 @@ crossings: layout
 	exit $$status
 
 # LAYOUT
-# Magic reads the kit's rppd PCells, which KLayout writes first, and leaves a
-# Tcl error unreported in its exit code, so the GDS is checked afterwards.
-layout:
+# Every block with a script layout/NAME.tcl is drawn. Magic reads the kit's
+# PCells, which KLayout writes first, and leaves a Tcl error unreported in its
+# exit code, so the GDS is checked afterwards.
+BLOCKS := $(filter-out %_extract,$(patsubst layout/%.tcl,%,$(wildcard layout/thistle_*.tcl)))
+
+layout: $(BLOCKS:%=layout-%)
+
+layout-%:
 	mkdir -p build/layout
-	rm -f build/layout/thistle_core.gds
-	$${PYTHON_EXE:-python3} layout/pcells.py build/layout/thistle_core_pcells.gds
-	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/thistle_core.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s build/layout/thistle_core.gds || { echo "no GDS; see build/layout/magic.log"; exit 1; }
+	rm -f build/layout/$*.gds
+	$${PYTHON_EXE:-python3} layout/pcells.py $* build/layout/$*_pcells.gds
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl </dev/null >build/layout/$*_magic.log 2>&1
+	@test -s build/layout/$*.gds || { echo "no GDS; see build/layout/$*_magic.log"; exit 1; }
 
 # Magic's netlist holds every finger as a device of its own; the merged one
-# simulates the same circuit with a quarter of the devices.
-extract: layout
-	$(SIGNOFF) extract layout/thistle_core_extract.toml thistle_core
-	tclsh scripts/merge_fingers.tcl build/extracted/thistle_core.spice build/extracted/thistle_core_merged.spice
+# simulates the same circuit with a fraction of the devices.
+extract: $(BLOCKS:%=extract-%)
+
+extract-%: layout-%
+	$(SIGNOFF) extract layout/$*_extract.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice build/extracted/$*_merged.spice
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/thistle_core.gds doc/thistle_core_layout.png

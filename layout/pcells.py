@@ -20,10 +20,29 @@ CELLS = {
     "attenuator9": {"w": "0.5u", "l": "173.58u", "b": "15"},
 }
 
+# Cells of every drawn block. A cell is rppd unless it names its PCell.
+BLOCKS = {
+    "thistle_core": CELLS,
+    "thistle_buffer": {
+        "zero": {"w": "1u", "l": "19.2u"},
+        "well": {"pcell": "rhigh", "w": "0.5u", "l": "368u"},
+    },
+    "thistle_bias": {
+        "bias": {"w": "1u", "l": "48u"},
+    },
+}
+
+if len(sys.argv) != 3 or sys.argv[1] not in BLOCKS:
+    sys.exit("usage: pcells.py BLOCK OUTPUT.gds, BLOCK one of " + ", ".join(BLOCKS))
+
 layout = db.Layout()
 layout.dbu = 0.001
-for name, parameters in CELLS.items():
-    device = layout.create_cell("rppd", "SG13_dev", parameters)
+for name, parameters in BLOCKS[sys.argv[1]].items():
+    parameters = dict(parameters)
+    pcell = parameters.pop("pcell", "rppd")
+    device = layout.create_cell(pcell, "SG13_dev", parameters)
+    if device is None:
+        sys.exit(f"the kit has no PCell {pcell} for cell {name}")
     wrapper = layout.create_cell(name)
     wrapper.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-layout.write(sys.argv[1])
+layout.write(sys.argv[2])
