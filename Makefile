@@ -29,13 +29,25 @@ unit:
 routes: layout
 	tclsh scripts/routes.tcl build/layout/thistle_core_routes.txt
 
-# Each configuration runs whole; signoff exits non-zero on FAIL or ERROR.
+# Each configuration runs whole, side by side with the others, and its log
+# is printed once all have ended, with its wall time and each bench's.
 signoff: extract model
 	@test -n "$(CONFIGURATIONS)" || { echo "no configuration under signoff/"; exit 1; }
+	@mkdir -p build/logs
 	@for configuration in $(CONFIGURATIONS); do \
-		echo "== signoff run $$configuration"; \
-		$(SIGNOFF) run $$configuration || exit 1; \
-	done
+		name=$$(basename $$configuration .toml); \
+		( start=$$(date +%s); \
+		  $(SIGNOFF) run $$configuration >build/logs/$$name.log 2>&1; \
+		  echo $$? >build/logs/$$name.status; \
+		  echo $$(( $$(date +%s) - start )) >build/logs/$$name.seconds ) & \
+	done; wait
+	@status=0; for configuration in $(CONFIGURATIONS); do \
+		name=$$(basename $$configuration .toml); \
+		echo "== signoff run $$configuration, $$(cat build/logs/$$name.seconds) s"; \
+		cat build/logs/$$name.log; \
+		if [ -d build/signoff/$$name/spec ]; then tclsh scripts/bench_times.tcl build/signoff/$$name/spec; fi; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # DESIGN AIDS
 sim: extract model
