@@ -19,8 +19,9 @@ xfoot rbot pdb vss vss sg13_hv_nmos w=20u l=1u    ; shared by both sources, so i
 * Hold both pair drains near 0.4 V so that the pair current stops following vdd through xmn2's drain.
 * The cascode gate takes a trickle of its own, not a copy of the loop current, since a copy
 * gave the loop a second low-current state and a fold that stopped gmin stepping.
-xmpc nc pd vdd vdd sg13_hv_pmos w=0.5u l=100u    ; 0.3 to 0.7 uA over the corners, off in power-down
-xncb nc nc vss vss sg13_hv_nmos w=0.5u l=16u    ; sets nc between 1.0 and 1.26 V
+xmpcswitch ncsource pd vdd vdd sg13_hv_pmos w=0.5u l=1u    ; small gate, so the pd edge does not pull nc below vss
+xmpc nc vss ncsource vdd sg13_hv_pmos w=0.5u l=20u    ; trickle of a few uA charges nc before the kick ends
+xncb nc nc vss vss sg13_hv_nmos w=2.5u l=16u    ; five times wider for five times the trickle, nc stays near 1.1 V
 xnc1 ng nc ng1 vss sg13_hv_nmos w=20u l=1u ng=2    ; wide for a low gate drive, leaves xmn1 at least 0.34 V
 xnc2 pg nc nd2 vss sg13_hv_nmos w=20u l=1u ng=2    ; same as xnc1
 
@@ -32,22 +33,10 @@ xpdn ng pd vss vss sg13_hv_nmos w=1u l=1u    ; pulls the NMOS gates to vss
 * A weak always-on pull-up holds node kick high while the loop is dead, and a
 * copy of the pair's gate pulls it to a few mV once current flows. Both
 * states put one device in triode, so the DC equations stay well conditioned.
-xpull kick pd vdd vdd sg13_hv_pmos w=0.5u l=100u    ; under 1 uA of trickle at every corner, off in power-down
+xpullswitch kicksource pd vdd vdd sg13_hv_pmos w=0.5u l=1u    ; small gate, so the pd edge does not pull kick below vss
+xpull kick vss kicksource vdd sg13_hv_pmos w=0.5u l=100u    ; under 1 uA of trickle at every corner
 xdetect kick ng vss vss sg13_hv_nmos w=80u l=1u ng=8    ; copy of xmn1, sinks the bias current against the trickle
 xkickoff kick pd vss vss sg13_hv_nmos w=0.5u l=1u    ; holds kick low in power-down
 xkick pg kick vss vss sg13_hv_nmos w=0.5u l=2u    ; pulls the PMOS gates down until ng rises
-
-* ESTIMATED WIRING
-* Plain capacitors stand in for the routes until the block is drawn.
-cwng ng vss 5f
-cwpg pg vss 5f
-cwrtop rtop vss 3f
-cwrbot rbot vss 3f
-cwnc nc vss 3f
-cwng1 ng1 vss 2f
-cwnd2 nd2 vss 3f
-cwkick kick vss 2f
-cwpdb pdb vss 2f
-cwibias ibias vss 5f
 
 .ends
