@@ -22,6 +22,8 @@ set num_threads=1
 * Go straight to gmin stepping. Plain Newton from zero fails on this macro,
 * and at ss_cold it spent 17 s of each operating point before giving up.
 option noopiter
+set wr_singlescale
+set wr_vecnames
 save v(out) v(vrefpin) v(xdut.xbias.rtop) v(xdut.xbias.rbot) i(vreplica) v(kelvin)
 
 * RUNS
@@ -50,6 +52,7 @@ while run < 3
   let max_step = max_steps[run]
   alter @vcode[pwl] = [ 0 $&low 1u $&low 1.001u $&high 7u $&high 7.001u $&low 13u $&low ]
   tran 5n 13u 0 $&max_step
+  wrdata step_{$&low}_{$&high}.txt v(out)
 
   * SETTLED LEVELS AND BIAS
   meas tran vref_final avg v(vrefpin) from=12u to=13u

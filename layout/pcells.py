@@ -25,7 +25,11 @@ BLOCKS = {
     "thistle_core": CELLS,
     "thistle_buffer": {
         "zero": {"w": "1u", "l": "19.2u"},
-        "well": {"pcell": "rhigh", "w": "0.5u", "l": "368u"},
+        # LVS measures a bent resistor along its centre line, corners included, which
+        # for these eight stripes is the schematic's 184 um.
+        "well": {"pcell": "rhigh", "w": "0.5u", "l": "21.97u", "b": "7"},
+        "miller": {"pcell": "cmim", "w": "52u", "l": "52u"},
+        "well_filter": {"pcell": "cmim", "w": "73.5u", "l": "73.5u"},
     },
     "thistle_bias": {
         "bias": {"w": "1u", "l": "48u"},

@@ -10,14 +10,14 @@ proc setting {name} {
     return $::env($name)
 }
 
-# Run a deck that measures at DC on the extracted core without its
+# Run a deck that measures at DC on the drawn blocks without their
 # capacitors, and print its figures as ngspice echoed them.
 proc run {deck} {
     global root
 
     set directory [setting SIGNOFF_DIR]
     set header [setting SIGNOFF_HEADER]
-    set netlist [dc_netlist::write [setting SIGNOFF_NETLIST] [file join $directory cells_dc.spice] thistle_core]
+    set netlist [dc_netlist::write [setting SIGNOFF_NETLIST] [file join $directory cells_dc.spice] {thistle_core thistle_buffer thistle_bias}]
 
     # deck
     if {![file readable $deck]} {

@@ -109,10 +109,14 @@ proc bench::WriteDeck {path header netlist} {
     variable at
 
     set routes [Routes]
+    # The core's own configuration lists the core alone, so its neighbours
+    # come from their own drawn blocks' extractions, without capacitors.
     set schematics {}
     if {$at eq "ladder"} {
         foreach cell {thistle_buffer thistle_bias} {
-            lappend schematics ".include [file join $root ip $cell.spice]"
+            set extracted [file join $root build extracted ${cell}_merged.spice]
+            set stripped [dc_netlist::write $extracted [file join [file dirname $path] ${cell}_dc.spice] $cell]
+            lappend schematics ".include $stripped"
         }
     }
 
@@ -570,7 +574,11 @@ proc bench::Run {} {
         }
     }
 
-    set netlist [dc_netlist::write $netlist [file join $directory cells_dc.spice] thistle_core]
+    set cells {thistle_core thistle_buffer thistle_bias}
+    if {$at eq "ladder"} {
+        set cells {thistle_core}
+    }
+    set netlist [dc_netlist::write $netlist [file join $directory cells_dc.spice] $cells]
     set deck [file join $directory linearity.sp]
     WriteDeck $deck $header $netlist
     set figures {}

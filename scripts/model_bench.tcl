@@ -9,6 +9,7 @@ namespace eval model_bench {
     variable osdi [file join $::root build model thistle_dac.osdi]
     variable first 8
     variable last 1015
+    variable kinds {}
     variable centre {6 16 7 16 8 16 9 16}
     # Words away from 16 on every trimmed bit, both directions, so that the
     # comparison leans on each fitted trim step.
@@ -251,10 +252,11 @@ proc model_bench::Run {} {
     if {![file readable $osdi]} {
         error "$osdi is missing; run make model"
     }
-    set extracted [Extracted $netlist]
+    variable kinds [Extracted $netlist]
+    set extracted [dict get $kinds thistle_core]
 
     # core and buffer at the corner
-    set stripped [dc_netlist::write $netlist [file join $directory cells_dc.spice] thistle_core]
+    set stripped [dc_netlist::write $netlist [file join $directory cells_dc.spice] {thistle_core thistle_buffer thistle_bias}]
     set deck [file join $directory transistors.sp]
     bench::WriteDeck $deck $header $stripped
     set start [clock milliseconds]
@@ -356,15 +358,20 @@ proc model_bench::Measure {parameters vref words codes} {
     model::evaluate $parameters $words $codes $vref
 }
 
-# signoff heads an extracted cell's netlist with this line.
+# signoff heads an extracted cell's netlist with this line. The answer is a
+# dictionary of each block's 1 (extracted) or 0 (schematic).
 proc model_bench::Extracted {netlist} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.subckt\s+thistle_core\s} $text]} {
-        error "$netlist holds no thistle_core"
+    set kinds {}
+    foreach cell {thistle_core thistle_buffer thistle_bias} {
+        if {![regexp -line "^\\.subckt\\s+$cell\\s" $text]} {
+            error "$netlist holds no $cell"
+        }
+        dict set kinds $cell [expr {[string first "* $cell, extracted by the project" $text] >= 0}]
     }
-    expr {[string first "* thistle_core, extracted by the project" $text] >= 0}
+    return $kinds
 }
 
 if {[catch {model_bench::Run} figures]} {
@@ -374,4 +381,8 @@ if {[catch {model_bench::Run} figures]} {
     exit 1
 }
 bench::Print $figures
-puts "model: transistor side [expr {[dict get $figures core_extracted] ? {thistle_core extracted} : {thistle_core schematic}}], thistle_buffer and thistle_bias schematic"
+set sides {}
+foreach {cell drawn} $model_bench::kinds {
+    lappend sides "$cell [expr {$drawn ? {extracted} : {schematic}}]"
+}
+puts "model: transistor side [join $sides {, }]"

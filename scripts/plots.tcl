@@ -14,6 +14,19 @@ namespace eval plots {
     variable noise_tolerance 0.005  ;# fraction of noise_uv
     variable wake_tolerance 0.005   ;# us
     variable margin_tolerance 0.01  ;# deg
+    variable step_runs {256 768 8 1015}
+    variable carry {511 512}
+    variable step_edges {1e-6 7e-6 13e-6}
+    variable glitch_window 2e-6
+    variable psrr_points {1k 1e3 100k 1e5 1m 1e6}
+
+    # The bench's measures and these checks interpolate between the same
+    # points. A settling crossing taken one 5 ns step away misses by five
+    # times its tolerance. The two glitch sums differed by 0.1% at tt, and
+    # the rejection grid holds a point at each frequency read.
+    variable settle_tolerance 0.001 ;# us
+    variable glitch_tolerance 0.01  ;# fraction of the printed area
+    variable psrr_tolerance 0.01    ;# dB
     variable terminal {pngcairo size 800,500 font "Sans,10"}
     variable command "tclsh scripts/plots.tcl"
 }
@@ -162,17 +175,36 @@ proc plots::Shown {path} {
     return $path
 }
 
-proc plots::Core {folder} {
-    foreach line [split [Read [file join $folder cells.spice]] \n] {
-        if {[regexp {^\* thistle_core, extracted} $line]} {
-            return "extracted core"
+# signoff heads each cell of cells.spice with its name, and an extracted
+# cell with a line of its own above that.
+proc plots::Cells {folder} {
+    set path [file join $folder cells.spice]
+    set text [Read $path]
+    set extracted {}
+    set schematic {}
+    foreach cell {core buffer bias} {
+        if {![regexp -line "^\\* thistle_$cell\\s*$" $text]} {
+            error "$path holds no cell thistle_$cell"
+        }
+        if {[regexp -line "^\\* thistle_$cell, extracted" $text]} {
+            lappend extracted $cell
+        } else {
+            lappend schematic $cell
         }
     }
-    return "schematic core"
+    set parts {}
+    foreach {kind cells} [list extracted $extracted schematic $schematic] {
+        if {[llength $cells] == 1} {
+            lappend parts "$kind $cells"
+        } elseif {[llength $cells] > 1} {
+            lappend parts "$kind [join [lrange $cells 0 end-1] ", "] and [lindex $cells end]"
+        }
+    }
+    join $parts ", "
 }
 
 proc plots::Caption {folder} {
-    join [list [Origin $folder] [file tail $folder] [Core $folder]] ", "
+    join [list [Origin $folder] [file tail $folder] [Cells $folder]] ", "
 }
 
 # WORST SAMPLE
@@ -509,6 +541,181 @@ proc plots::Loop {folder} {
     return $result
 }
 
+# STEPS
+
+proc plots::Increasing {scale values what} {
+    set count [llength $scale]
+    if {$count < 2 || [llength $values] != $count} {
+        error "$what needs two or more points with one value each"
+    }
+    foreach x1 [lrange $scale 0 end-1] x2 [lrange $scale 1 end] {
+        if {$x2 <= $x1} {
+            error "$what does not increase at $x1, $x2"
+        }
+    }
+}
+
+# Settling of the step at edge, as the bench measures it: the last time out
+# crosses an edge of the band of half an LSB about final before finish, or
+# the step's edge when no point from it lies outside the band.
+proc plots::Settle {times outs edge finish final lsb} {
+    set band [expr {0.5 * $lsb}]
+    set low [expr {$final - $band}]
+    set high [expr {$final + $band}]
+
+    set last {}
+    set outside {}
+    set index 0
+    foreach time $times value $outs {
+        if {$time >= $edge && $time <= $finish} {
+            set last $index
+            if {$value < $low || $value > $high} {
+                set outside $index
+            }
+        }
+        incr index
+    }
+    if {$last eq ""} {
+        error "the waveform holds no point from $edge to $finish s"
+    }
+    if {$outside eq ""} {
+        return $edge
+    }
+    if {$outside == $last} {
+        error "out is outside the 0.5 LSB band at $finish s, the end of the step at $edge s"
+    }
+
+    set next [expr {$outside + 1}]
+    set v1 [lindex $outs $outside]
+    set level [expr {$v1 < $low ? $low : $high}]
+    Cross [lindex $times $outside] [lindex $times $next] $v1 [lindex $outs $next] $level
+}
+
+# Larger of the areas of out above and below final from start to stop. Each
+# is the trapezoid sum of the deviation clipped to its sign at every point,
+# as the bench integrates its clipped vectors.
+proc plots::Glitch {times outs final start stop} {
+    set above [lmap value $outs {expr {max($value - $final, 0.0)}}]
+    set below [lmap value $outs {expr {max($final - $value, 0.0)}}]
+    set span [expr {$stop - $start}]
+    expr {$span * max([Average $times $above $start $stop], [Average $times $below $start $stop])}
+}
+
+proc plots::Agrees {figures name value tolerance unit path} {
+    set printed [dict get $figures $name]
+    if {abs($value - $printed) > $tolerance} {
+        error [format "%s from the curve of %s is %.6g %s, the bench printed %.6g %s" \
+            $name $path $value $unit $printed $unit]
+    }
+}
+
+# Each run steps up at the first edge and back at the second, and holds each
+# code until the next edge. The final value of a step is out's mean over the
+# last microsecond of its code.
+proc plots::Steps {folder} {
+    variable step_runs
+    variable carry
+    variable step_edges
+    variable glitch_window
+    variable settle_tolerance
+    variable glitch_tolerance
+
+    set log [file join $folder run.log]
+    set figures [LogFigures $log]
+    Need $figures {settle_us settle_fs_us glitch_nvs} $log
+    set lsb [expr {[Parameter [file join $folder run.sp] vref] / 1024.0}]
+    lassign $step_edges up down stop
+
+    set result [dict create lsb $lsb]
+    foreach {low high} [concat $step_runs $carry] {
+        set path [file join $folder step_${low}_$high.txt]
+        set table [Table $path]
+        set times [Column $table time]
+        set outs [Column $table v(out)]
+        Increasing $times $outs $path
+        if {[lindex $times end] < $stop} {
+            error [format "%s ends at %g s, before the run's end at %g s" $path [lindex $times end] $stop]
+        }
+        set finals [list [Average $times $outs [expr {$down - 1e-6}] $down] \
+            [Average $times $outs [expr {$stop - 1e-6}] $stop]]
+        set names [list ${low}_$high ${high}_$low]
+        set run [dict create times $times outs $outs finals $finals]
+
+        if {[list $low $high] eq $carry} {
+            set areas {}
+            foreach name $names edge [list $up $down] final $finals {
+                set figure glitch_${name}_nvs
+                Need $figures $figure $log
+                set area [expr {1e9 * [Glitch $times $outs $final $edge [expr {$edge + $glitch_window}]]}]
+                Agrees $figures $figure $area [expr {$glitch_tolerance * abs([dict get $figures $figure])}] "nV s" $path
+                lappend areas $area
+            }
+            dict set run glitches $areas
+        } else {
+            set settles {}
+            foreach name $names edge [list $up $down] finish [list $down $stop] final $finals {
+                set figure settle_${name}_us
+                Need $figures $figure $log
+                set settle [expr {1e6 * ([Settle $times $outs $edge $finish $final $lsb] - $edge)}]
+                Agrees $figures $figure $settle $settle_tolerance us $path
+                lappend settles $settle
+            }
+            dict set run settles $settles
+        }
+        dict set result $low $run
+    }
+
+    # worst of each pair
+    set settle [tcl::mathfunc::max {*}[dict get $result [lindex $step_runs 0] settles]]
+    set settle_fs [tcl::mathfunc::max {*}[dict get $result [lindex $step_runs 2] settles]]
+    set glitch [tcl::mathfunc::max {*}[dict get $result [lindex $carry 0] glitches]]
+    Agrees $figures settle_us $settle $settle_tolerance us $folder
+    Agrees $figures settle_fs_us $settle_fs $settle_tolerance us $folder
+    Agrees $figures glitch_nvs $glitch [expr {$glitch_tolerance * abs([dict get $figures glitch_nvs])}] "nV s" $folder
+    return $result
+}
+
+# SUPPLY REJECTION
+
+# A curve's value at frequency, linear in frequency between its points.
+proc plots::At {frequencies values frequency} {
+    Increasing $frequencies $values "the rejection curve"
+    if {$frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
+        error [format "the rejection curve runs from %g to %g Hz, not through %g Hz" \
+            [lindex $frequencies 0] [lindex $frequencies end] $frequency]
+    }
+    foreach f1 [lrange $frequencies 0 end-1] f2 [lrange $frequencies 1 end] \
+            v1 [lrange $values 0 end-1] v2 [lrange $values 1 end] {
+        if {$frequency <= $f2} {
+            return [expr {$v1 + ($frequency - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+        }
+    }
+}
+
+proc plots::Rejection {folder} {
+    variable psrr_points
+    variable psrr_tolerance
+
+    set log [file join $folder run.log]
+    set figures [LogFigures $log]
+    set path [file join $folder psrr_code512.txt]
+    set table [Table $path]
+    set frequencies [Column $table frequency]
+    set rejections [Column $table rejection]
+
+    set result [dict create frequencies $frequencies rejections $rejections]
+    foreach {name frequency} $psrr_points {
+        set figure psrr_${name}_code512_db
+        Need $figures $figure $log
+        Agrees $figures $figure [At $frequencies $rejections $frequency] $psrr_tolerance dB $path
+        dict set result $name [dict get $figures $figure]
+    }
+    Need $figures psrr_min_code512_db $log
+    Agrees $figures psrr_min_code512_db [tcl::mathfunc::min {*}$rejections] $psrr_tolerance dB $path
+    dict set result lowest [dict get $figures psrr_min_code512_db]
+    return $result
+}
+
 # GNUPLOT
 
 proc plots::Gnuplot {} {
@@ -710,6 +917,95 @@ proc plots::LoopPlot {path folder result} {
     Render $path $script
 }
 
+proc plots::StepPlot {path folder result} {
+    variable step_runs
+    variable carry
+    variable step_edges
+    variable glitch_window
+
+    set blocks {}
+    set levels {}
+    set styles [list [lindex $step_runs 0] "lw 1.5 lc rgb \"#1f5fa8\"" [lindex $step_runs 2] "lw 1.2 lc rgb \"#2a8a3a\""]
+    foreach {low high} $step_runs {
+        set run [dict get $result $low]
+        lappend blocks [Block run$low [lmap time [dict get $run times] out [dict get $run outs] {
+            list [expr {1e6 * $time}] $out
+        }]]
+        lassign [dict get $run settles] rise fall
+        set title [format "%d to %d and back, within 0.5 LSB after %.3f and %.3f us" $low $high $rise $fall]
+        lappend levels "\$run$low with lines [dict get $styles $low] title [Quote $title]"
+    }
+
+    lassign $carry low high
+    set run [dict get $result $low]
+    set deviations {}
+    set styles [list "lw 1.5 lc rgb \"#c03030\"" "lw 1.5 dt 2 lc rgb \"#7a3aa0\""]
+    foreach edge [lrange $step_edges 0 1] final [dict get $run finals] area [dict get $run glitches] \
+            block {carry_up carry_down} name [list "$low to $high" "$high to $low"] style $styles {
+        set rows {}
+        foreach time [dict get $run times] out [dict get $run outs] {
+            if {$time >= $edge && $time <= $edge + $glitch_window} {
+                lappend rows [list [expr {1e6 * ($time - $edge)}] [expr {1e3 * ($out - $final)}]]
+            }
+        }
+        lappend blocks [Block $block $rows]
+        lappend deviations "\$$block with lines $style title [Quote [format "%s, glitch %.3f nV s" $name $area]]"
+    }
+
+    set script [join [list \
+        {*}$blocks \
+        [Head "Code steps into 10 pF at [file tail $folder]"] \
+        "set lmargin at screen 0.10" \
+        "set rmargin at screen 0.97" \
+        "set tmargin at screen 0.89" \
+        "set bmargin at screen 0.59" \
+        "set xrange \[0:[expr {1e6 * [lindex $step_edges 2]}]\]" \
+        "set key top right" \
+        "set offsets 0, 0, graph 0.5, 0" \
+        "set xlabel \"time (us)\" offset 0, 0.5" \
+        "set ylabel \"out (V)\"" \
+        "plot [join $levels ", "]" \
+        "set tmargin at screen 0.45" \
+        "set bmargin at screen 0.15" \
+        "set xrange \[0:[expr {1e6 * $glitch_window}]\]" \
+        "set offsets 0, 0, 0, 0" \
+        "set xlabel \"time from the carry's code edge (us)\" offset 0, 0.5" \
+        "set ylabel \"out less final (mV)\"" \
+        [Footer [Caption $folder]] \
+        "plot [join $deviations ", "]" \
+        "unset multiplot" \
+        "unset output"] \n]
+    Render $path $script
+}
+
+proc plots::RejectionPlot {path folder result} {
+    set rows [lmap frequency [dict get $result frequencies] rejection [dict get $result rejections] {
+        list $frequency $rejection
+    }]
+    set frequencies [dict get $result frequencies]
+    set title [format "code 512, %.1f dB at 1 kHz, %.1f dB at 100 kHz, %.1f dB at 1 MHz, lowest %.1f dB" \
+        [dict get $result 1k] [dict get $result 100k] [dict get $result 1m] [dict get $result lowest]]
+    set script [join [list \
+        [Block rejection $rows] \
+        [Head "Supply rejection, vdd to out, at [file tail $folder]"] \
+        "set lmargin at screen 0.10" \
+        "set rmargin at screen 0.97" \
+        "set tmargin at screen 0.89" \
+        "set bmargin at screen 0.15" \
+        "set logscale x" \
+        "set xrange \[[lindex $frequencies 0]:[lindex $frequencies end]\]" \
+        "set format x \"10^{%L}\"" \
+        "set key top right" \
+        "set offsets 0, 0, graph 0.15, 0" \
+        "set xlabel \"frequency (Hz)\"" \
+        "set ylabel \"rejection (dB)\"" \
+        [Footer [Caption $folder]] \
+        "plot \$rejection with lines lw 1.5 lc rgb \"#1f5fa8\" title [Quote $title]" \
+        "unset multiplot" \
+        "unset output"] \n]
+    Render $path $script
+}
+
 # MAIN
 
 proc plots::Usage {} {
@@ -752,7 +1048,9 @@ proc plots::Main {arguments} {
         linearity_sample [file join $spec linearity $sample] \
         noise [file join $spec noise tt] \
         wake [file join $spec wake tt] \
-        loop [file join $spec loop tt]]
+        loop [file join $spec loop tt] \
+        step [file join $spec step tt] \
+        psrr [file join $spec psrr tt]]
     dict for {name folder} $folders {
         if {![file isdirectory $folder]} {
             error "$folder is missing"
@@ -763,15 +1061,20 @@ proc plots::Main {arguments} {
         linearity_sample [Linearity [dict get $folders linearity_sample]] \
         noise [Noise [dict get $folders noise]] \
         wake [Wake [dict get $folders wake]] \
-        loop [Loop [dict get $folders loop]]]
+        loop [Loop [dict get $folders loop]] \
+        step [Steps [dict get $folders step]] \
+        psrr [Rejection [dict get $folders psrr]]]
+
+    # captions, so that a run that cannot be named stops before any image
+    set captions [dict map {name folder} $folders {Caption $folder}]
 
     # images
     Gnuplot
     file mkdir $out
-    foreach {name draw} {linearity_tt LinearityPlot linearity_sample LinearityPlot noise NoisePlot wake WakePlot loop LoopPlot} {
+    foreach {name draw} {linearity_tt LinearityPlot linearity_sample LinearityPlot noise NoisePlot wake WakePlot loop LoopPlot step StepPlot psrr RejectionPlot} {
         set path [file join $out $name.png]
         $draw $path [dict get $folders $name] [dict get $results $name]
-        puts "[Shown $path]: [Caption [dict get $folders $name]]"
+        puts "[Shown $path]: [dict get $captions $name]"
     }
 }
 

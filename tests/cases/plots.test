@@ -399,30 +399,325 @@ test loop-2.1 {a gain that never falls through 0 dB fails} -body {
     plots::Margin $frequencies [lmap gain $gains {expr {$gain + 200.0}}] $phases
 } -returnCodes error -match glob -result {*never falls through 0 dB}
 
+# STEPS
+
+# Out in LSB of 1.2 V / 1024 on one part of a run: before the step up at
+# 1 us, after it, or after the step down at 7 us. Out approaches each code
+# from the level before with its tau, or with an offset in LSB given as its
+# jump, out leaps to the code plus that offset and the offset dies with tau.
+proc step_level {part time low high tau_up tau_down jump_up jump_down} {
+    switch $part {
+        0 {
+            return $low
+        }
+        1 {
+            set x [expr {($time - 1e-6) / $tau_up}]
+            if {$jump_up eq ""} {
+                return [expr {$high - ($high - $low) * exp(-$x)}]
+            }
+            return [expr {$high + $jump_up * exp(-$x)}]
+        }
+        2 {
+            set x [expr {($time - 7e-6) / $tau_down}]
+            if {$jump_down eq ""} {
+                set start [step_level 1 7e-6 $low $high $tau_up $tau_down $jump_up $jump_down]
+                return [expr {$low + ($start - $low) * exp(-$x)}]
+            }
+            return [expr {$low + $jump_down * exp(-$x)}]
+        }
+    }
+}
+
+# A run on 5 ns points to 13 us, with a point 1 ps before each edge that
+# ends the part before it, so that out steps within 1 ps.
+proc step_wave {low high tau_up tau_down {jump_up {}} {jump_down {}}} {
+    set lsb [expr {1.2 / 1024}]
+    set times {}
+    set outs {}
+    for {set index 0} {$index <= 2600} {incr index} {
+        set time [expr {$index * 5e-9}]
+        set part [expr {$index < 200 ? 0 : ($index < 1400 ? 1 : 2)}]
+        if {$index == 200 || $index == 1400} {
+            set before [expr {$time - 1e-12}]
+            lappend times $before
+            lappend outs [expr {$lsb * [step_level [expr {$part - 1}] $before $low $high $tau_up $tau_down $jump_up $jump_down]}]
+        }
+        lappend times $time
+        lappend outs [expr {$lsb * [step_level $part $time $low $high $tau_up $tau_down $jump_up $jump_down]}]
+    }
+    list $times $outs
+}
+
+proc step_file {path wave} {
+    lassign $wave times outs
+    write $path [rows " time              v(out)" \
+        [lmap time $times out $outs {format "%.10e %.10e" $time $out}]]
+}
+
+# Settling of a step of span LSB with tau (s), in us.
+proc step_settle {span tau} {
+    expr {1e6 * $tau * log($span / 0.5)}
+}
+
+# Area of a jump of size LSB dying with tau over 2 us, in nV s.
+proc step_area {size tau} {
+    expr {1e9 * abs($size) * 1.2 / 1024 * $tau * (1.0 - exp(-2e-6 / $tau))}
+}
+
+# A step run whose taus and carry jumps are given, printing its own figures
+# unless printed overrides some.
+proc step_folder {taus jumps {printed {}}} {
+    set path [folder step]
+    lassign $taus up256 down256 up8 down8
+    lassign $jumps carry_up carry_down
+    step_file [file join $path step_256_768.txt] [step_wave 256 768 $up256 $down256]
+    step_file [file join $path step_8_1015.txt] [step_wave 8 1015 $up8 $down8]
+    step_file [file join $path step_511_512.txt] [step_wave 511 512 0.1e-6 0.1e-6 $carry_up $carry_down]
+    write [file join $path run.sp] "title\n.param vdd=3.3\n.param vref=1.2\n.end\n"
+
+    set figures [dict create \
+        settle_256_768_us [step_settle 512 $up256] \
+        settle_768_256_us [step_settle 512 $down256] \
+        settle_8_1015_us [step_settle 1007 $up8] \
+        settle_1015_8_us [step_settle 1007 $down8] \
+        glitch_511_512_nvs [step_area $carry_up 0.1e-6] \
+        glitch_512_511_nvs [step_area $carry_down 0.1e-6]]
+    dict set figures settle_us [expr {max([dict get $figures settle_256_768_us], [dict get $figures settle_768_256_us])}]
+    dict set figures settle_fs_us [expr {max([dict get $figures settle_8_1015_us], [dict get $figures settle_1015_8_us])}]
+    dict set figures glitch_nvs [expr {max([dict get $figures glitch_511_512_nvs], [dict get $figures glitch_512_511_nvs])}]
+    set lines {"ibias_ua = 4.73654" "level_error_share = 0.534935"}
+    dict for {name value} [dict merge $figures $printed] {
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    write [file join $path run.log] [join $lines \n]\n
+    return $path
+}
+
+test settle-1.1 {a rising exponential settles through the band's lower edge} -body {
+    lassign [step_wave 256 768 0.1e-6 0.1e-6] times outs
+    set settled [plots::Settle $times $outs 1e-6 7e-6 [expr {768 * 1.2 / 1024}] [expr {1.2 / 1024}]]
+    near [expr {1e6 * ($settled - 1e-6)}] [expr {0.1 * log(1024)}] 1e-4
+} -result 1
+
+test settle-1.2 {an overshoot settles through the band's upper edge} -body {
+    lassign [step_wave 256 768 0.1e-6 0.1e-6 40] times outs
+    set settled [plots::Settle $times $outs 1e-6 7e-6 [expr {768 * 1.2 / 1024}] [expr {1.2 / 1024}]]
+    near [expr {1e6 * ($settled - 1e-6)}] [expr {0.1 * log(80)}] 1e-4
+} -result 1
+
+test settle-1.3 {out that never leaves the band settles at the edge} -body {
+    lassign [step_wave 256 768 0.1e-6 0.1e-6 0.25] times outs
+    plots::Settle $times $outs 1e-6 7e-6 [expr {768 * 1.2 / 1024}] [expr {1.2 / 1024}]
+} -result 1e-6
+
+test settle-2.1 {out outside the band at the end of the step fails} -body {
+    lassign [step_wave 256 768 3e-6 0.1e-6] times outs
+    plots::Settle $times $outs 1e-6 7e-6 [expr {768 * 1.2 / 1024}] [expr {1.2 / 1024}]
+} -returnCodes error -match glob -result {out is outside the 0.5 LSB band at 7e-6 s*}
+
+test glitch-1.1 {a jump above the final value gives its area} -body {
+    lassign [step_wave 511 512 0.1e-6 0.1e-6 4 -2] times outs
+    set area [plots::Glitch $times $outs [expr {512 * 1.2 / 1024}] 1e-6 3e-6]
+    near [expr {1e9 * $area}] [step_area 4 0.1e-6] 2e-3
+} -result 1
+
+test glitch-1.2 {a jump below the final value counts as much as one above} -body {
+    lassign [step_wave 511 512 0.1e-6 0.1e-6 4 -2] times outs
+    set area [plots::Glitch $times $outs [expr {511 * 1.2 / 1024}] 7e-6 9e-6]
+    near [expr {1e9 * $area}] [step_area 2 0.1e-6] 1e-3
+} -result 1
+
+test steps-1.1 {each step and its worst agree with the bench, the way up slower} -body {
+    set result [plots::Steps [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2}]]
+    list [format %.3f [lindex [dict get $result 256 settles] 0]] \
+        [format %.3f [lindex [dict get $result 256 settles] 1]] \
+        [format %.3f [lindex [dict get $result 8 settles] 1]] \
+        [format %.4f [lindex [dict get $result 511 glitches] 1]] \
+        [format %.4f [lindex [dict get $result 256 finals] 0]]
+} -result [list [format %.3f [step_settle 512 0.2e-6]] [format %.3f [step_settle 512 0.1e-6]] \
+    [format %.3f [step_settle 1007 0.3e-6]] [format %.4f [step_area 2 0.1e-6]] [format %.4f [expr {768 * 1.2 / 1024}]]]
+
+test steps-1.2 {the way down slower} -body {
+    set result [plots::Steps [step_folder {0.1e-6 0.2e-6 0.3e-6 0.15e-6} {-2 4}]]
+    list [expr {[lindex [dict get $result 256 settles] 1] > [lindex [dict get $result 256 settles] 0]}] \
+        [expr {[lindex [dict get $result 8 settles] 0] > [lindex [dict get $result 8 settles] 1]}] \
+        [expr {[lindex [dict get $result 511 glitches] 1] > [lindex [dict get $result 511 glitches] 0]}]
+} -result {1 1 1}
+
+test steps-2.1 {a settle_us of the faster way fails} -body {
+    plots::Steps [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2} [dict create settle_us [step_settle 512 0.1e-6]]]
+} -returnCodes error -match glob -result {settle_us from the curve of * is 1.386* us, the bench printed 0.693147 us}
+
+test steps-2.2 {a band of a whole LSB fails} -body {
+    plots::Steps [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2} \
+        [dict create settle_256_768_us [expr {1e6 * 0.2e-6 * log(512)}]]]
+} -returnCodes error -match glob -result {settle_256_768_us from the curve of *step_256_768.txt is 1.386* us, the bench printed 1.24766 us}
+
+test steps-2.3 {a glitch printed at twice its area fails} -body {
+    plots::Steps [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2} \
+        [dict create glitch_511_512_nvs [expr {2 * [step_area 4 0.1e-6]}]]]
+} -returnCodes error -match glob -result {glitch_511_512_nvs from the curve of *step_511_512.txt is 0.4688* nV s, the bench printed 0.9375 nV s}
+
+test steps-2.4 {a glitch below the final value printed as its area above fails} -body {
+    plots::Steps [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2} [dict create glitch_512_511_nvs 0]]
+} -returnCodes error -match glob -result {glitch_512_511_nvs from the curve of *is 0.234* nV s, the bench printed 0 nV s}
+
+test steps-2.5 {a missing waveform fails} -body {
+    set path [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2}]
+    file delete [file join $path step_8_1015.txt]
+    plots::Steps $path
+} -returnCodes error -match glob -result {*step_8_1015.txt is missing}
+
+test steps-2.6 {a garbled line fails} -body {
+    set path [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2}]
+    set file [file join $path step_256_768.txt]
+    set lines [split [plots::Read $file] \n]
+    lset lines 500 "2.4950000000e-06 8.99e-01e"
+    write $file [join $lines \n]
+    plots::Steps $path
+} -returnCodes error -match glob -result {*step_256_768.txt line 501 has '8.99e-01e', not a finite number}
+
+test steps-2.7 {a waveform cut short fails} -body {
+    set path [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2}]
+    set file [file join $path step_511_512.txt]
+    write $file [join [lrange [split [plots::Read $file] \n] 0 2003] \n]
+    plots::Steps $path
+} -returnCodes error -match glob -result {*step_511_512.txt ends at 1e-05 s, before the run's end at 1.3e-05 s}
+
+test steps-2.8 {a withheld figure fails} -body {
+    set path [step_folder {0.2e-6 0.1e-6 0.15e-6 0.3e-6} {4 -2}]
+    write [file join $path run.log] "ibias_ua = 0.1\nerror: bias current under 80% of nominal, step figures withheld\n"
+    plots::Steps $path
+} -returnCodes error -match glob -result {*reports 'error: bias current under 80%*}
+
+# SUPPLY REJECTION
+
+# 80 dB falling 20 dB a decade above 10 kHz, on the bench's grid.
+proc rejection_curve {} {
+    set frequencies [decade_grid 10 10e6 40]
+    set rejections [lmap frequency $frequencies {expr {80.0 - 20.0 * log10(1.0 + $frequency / 10e3)}}]
+    list $frequencies $rejections
+}
+
+proc rejection_folder {{printed {}}} {
+    set path [folder psrr]
+    lassign [rejection_curve] frequencies rejections
+    write [file join $path psrr_code512.txt] [rows " frequency         rejection" \
+        [lmap frequency $frequencies rejection $rejections {format "%.10e %.10e" $frequency $rejection}]]
+    set figures [dict create]
+    foreach {name frequency} {1k 1e3 100k 1e5 1m 1e6} {
+        dict set figures psrr_${name}_code512_db [expr {80.0 - 20.0 * log10(1.0 + $frequency / 10e3)}]
+    }
+    dict set figures psrr_min_code512_db [expr {80.0 - 20.0 * log10(1.0 + 10e6 / 10e3)}]
+    set lines {"code 512: ibias 4.7 uA, out - ladder 0.01 mV"}
+    dict for {name value} [dict merge $figures $printed] {
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    write [file join $path run.log] [join $lines \n]\n
+    return $path
+}
+
+test at-1.1 {a value between points is linear in frequency} -body {
+    plots::At {1e3 2e3 4e3} {60.0 70.0 50.0} 1.5e3
+} -result 65.0
+
+test at-2.1 {a frequency beyond the curve fails} -body {
+    plots::At {1e3 2e3 4e3} {60.0 70.0 50.0} 1e5
+} -returnCodes error -result {the rejection curve runs from 1000 to 4000 Hz, not through 100000 Hz}
+
+test rejection-1.1 {the curve at 100 kHz agrees with the bench} -body {
+    set result [plots::Rejection [rejection_folder]]
+    list [dict get $result 100k] [dict get $result lowest]
+} -result {59.1721 19.9913}
+
+test rejection-2.1 {a rejection printed with its sign swapped fails} -body {
+    plots::Rejection [rejection_folder [dict create psrr_100k_code512_db -59.1721]]
+} -returnCodes error -match glob -result {psrr_100k_code512_db from the curve of *psrr_code512.txt is 59.1721 dB, the bench printed -59.1721 dB}
+
+test rejection-2.2 {a rejection printed at twice the curve's fails} -body {
+    plots::Rejection [rejection_folder [dict create psrr_100k_code512_db 118.344]]
+} -returnCodes error -match glob -result {psrr_100k_code512_db from the curve of * is 59.1721 dB, the bench printed 118.344 dB}
+
+test rejection-2.3 {a missing curve fails} -body {
+    set path [rejection_folder]
+    file delete [file join $path psrr_code512.txt]
+    plots::Rejection $path
+} -returnCodes error -match glob -result {*psrr_code512.txt is missing}
+
+test rejection-2.4 {a garbled line fails} -body {
+    set path [rejection_folder]
+    set file [file join $path psrr_code512.txt]
+    set lines [split [plots::Read $file] \n]
+    lset lines 161 "1.0000000000e+05"
+    write $file [join $lines \n]
+    plots::Rejection $path
+} -returnCodes error -match glob -result {*psrr_code512.txt line 162 has 1 values for 2 columns*}
+
+test rejection-2.5 {a curve that stops short of 1 MHz fails} -body {
+    set path [rejection_folder]
+    set file [file join $path psrr_code512.txt]
+    write $file [join [lrange [split [plots::Read $file] \n] 0 161] \n]
+    plots::Rejection $path
+} -returnCodes error -match glob -result {the rejection curve runs from 10 to 100000 Hz, not through 1e+06 Hz}
+
+test rejection-2.6 {a lowest rejection the curve does not reach fails} -body {
+    plots::Rejection [rejection_folder [dict create psrr_min_code512_db 38.874]]
+} -returnCodes error -match glob -result {psrr_min_code512_db from the curve of * is 19.9913 dB, the bench printed 38.874 dB}
+
 # RUN NAMES
+
+# The cells file as signoff writes it, the given cells marked extracted.
+proc cells_file {path extracted} {
+    set lines {"* The cells of bench noise"}
+    foreach cell $extracted {
+        lappend lines "* thistle_$cell, extracted by the project"
+    }
+    foreach cell {core buffer bias} {
+        lappend lines "* thistle_$cell" ".subckt thistle_$cell vdd vss" ".ends thistle_$cell"
+    }
+    write $path [join $lines \n]\n
+}
 
 test caption-1.1 {a signoff run is named by its configuration} -body {
     set top [folder thistle]
     write [file join $top report.json] "{\"name\": \"thistle\", \"verdict\": \"OPEN\"}"
     set run [file join $top spec noise tt]
-    write [file join $run cells.spice] "* The cells of bench noise\n* thistle_core, extracted by the project\n"
+    cells_file [file join $run cells.spice] core
     plots::Caption $run
-} -result {signoff run signoff/thistle.toml, tt, extracted core}
+} -result {signoff run signoff/thistle.toml, tt, extracted core, schematic buffer and bias}
 
-test caption-1.2 {a signoff sim is named by its folder, and a schematic core says so} -body {
+test caption-1.2 {a signoff sim is named by its folder, and schematic cells say so} -body {
     set top [folder plots.noise]
     set run [file join $top spec noise tt]
-    write [file join $run cells.spice] "* The cells of bench noise\n* thistle_core\n"
+    cells_file [file join $run cells.spice] {}
     plots::Caption $run
-} -result "signoff sim into $scratch/plots.noise, tt, schematic core"
+} -result "signoff sim into $scratch/plots.noise, tt, schematic core, buffer and bias"
+
+test caption-1.3 {an extracted core and bias with a schematic buffer} -body {
+    set run [file join [folder plots.step] spec step tt]
+    cells_file [file join $run cells.spice] {core bias}
+    plots::Cells $run
+} -result {extracted core and bias, schematic buffer}
+
+test caption-1.4 {every cell extracted} -body {
+    set run [file join [folder plots.step] spec step tt]
+    cells_file [file join $run cells.spice] {core buffer bias}
+    plots::Cells $run
+} -result {extracted core, buffer and bias}
 
 test caption-2.1 {a garbled report fails} -body {
     set top [folder thistle]
     write [file join $top report.json] "\{\"verdict\": "
     set run [file join $top spec noise tt]
-    write [file join $run cells.spice] "* thistle_core\n"
+    cells_file [file join $run cells.spice] {}
     plots::Caption $run
 } -returnCodes error -match glob -result {*not a signoff report with a name}
+
+test caption-2.2 {a cells file without the bias fails} -body {
+    set run [file join [folder plots.step] spec step tt]
+    write [file join $run cells.spice] "* thistle_core, extracted by the project\n* thistle_core\n* thistle_buffer\n"
+    plots::Cells $run
+} -returnCodes error -match glob -result {*cells.spice holds no cell thistle_bias}
 
 # TOOLS AND ARGUMENTS
 
@@ -454,6 +749,15 @@ test tools-2.3 {a spec folder without the tt linearity run fails} -body {
     set spec [samples {2 0.2}]
     run_script $spec
 } -match glob -result {1 {plots: */linearity/tt is missing*}}
+
+test tools-2.4 {a spec folder without the step run fails before drawing} -body {
+    set spec [samples {2 0.2}]
+    foreach bench {linearity/tt noise/tt wake/tt loop/tt psrr/tt} {
+        file mkdir [file join $spec $bench]
+    }
+    set out [folder images]
+    list [run_script $spec --out $out] [glob -nocomplain -directory $out *]
+} -match glob -result {{1 {plots: */step/tt is missing*}} {}}
 
 file delete -force $scratch
 cleanupTests
