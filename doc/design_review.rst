@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, the first landed schematic was reviewed again from simulations, and a second reading of the plan added two cases. We keep each finding here with its failing case, its severity, the fix we made or the reason for none, and the test or run that covers it in this project. A finding whose part is not built yet says so.
+The plan was reviewed before design work, the first landed schematic was reviewed again from simulations, and a second reading of the plan added two cases. The landed macro was then reviewed from wake, step and supply runs (R15 to R20), and the plan for the drawn macro and the production trim was read against it (R21 to R25). We keep each finding here with its failing case, its severity, the fix we made or the reason for none, and the test or run that covers it in this project. A finding whose part is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - A bias that never starts passes function, wake, startup and current, since each compares the circuit with its own final state.
      - high
      - Every transient bench withholds its figure when the final bias current is under 80% of nominal, and function also when the span from code 8 to 1015 is more than 3% off nominal.
-     - The faults dead_bias_function, dead_bias_wake, dead_bias_startup and dead_bias_current apply tests/faults/dead_bias.patch, which puts the kick device's drain on the NMOS gate line, and each row fails on it.
+     - Fault dead_bias applies tests/faults/dead_bias.patch, which puts the kick device's drain on the NMOS gate line in the bias's schematic and layout script, and the startup bench withholds its figure on it. Before the bias was drawn the same slip was caught by function, wake, startup and current.
    * - R8
      - A .dc code sweep jumped to a false solution (out at vdd, 0.64 A) and kept it.
      - high
@@ -70,7 +70,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R11
      - m= on kit devices shares one mismatch draw between the copies.
      - medium
-     - thistle_bias xmn2 and the buffer's tail and load are drawn as one device each, w=640u ng=64, w=20u ng=2 and w=80u ng=8, so that each gets the spread of its own area.
+     - thistle_bias xmn2 and the buffer's tail and load are drawn as one device each, w=640u ng=64, w=20u ng=2 and w=120u ng=12, so that each gets the spread of its own area.
      - inl_mismatch and dnl_mismatch on 16 samples at tt.
    * - R12, second review, case 2
      - Route resistors are ideal elements, which fail LVS once the core is drawn, and a capacitance-only extraction drops route resistance from the INL runs.
@@ -81,9 +81,64 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - A whole-DAC code sweep takes minutes.
      - high
      - The linearity, current and model benches sweep the core with the buffer held and the buffer's transfer alone, and combine them, which is exact at DC. The DC benches read the extracted core with parallel fingers merged and without its capacitors, and the linearity bench sets a 1 Tohm shunt on every node (doc/failures/extracted-sweep-speed.md).
-     - The linearity bench prints each phase's time and agreement_lsb (under 1e-4 LSB at the corners and on the 16 samples), the current bench prints agreement_ua (under 1e-6 uA at tt), the model bench prints agreement_lsb (under 1e-4 LSB at the corners), and tests transfer-1.1 to transfer-2.6, fingers-2.1 to fingers-2.6 and dc_netlist-1.1 to dc_netlist-1.3 cover the steps. One linearity run takes 2 to 14 minutes on the extraction.
+     - The linearity bench prints each phase's time and agreement_lsb (under 1e-4 LSB at the corners and on the 16 samples), the current bench prints agreement_ua (under 1e-6 uA at tt), the model bench prints agreement_lsb (under 1e-4 LSB at the corners), and tests transfer-1.1 to transfer-2.6, fingers-2.1 to fingers-2.6 and dc_netlist-1.1 to dc_netlist-1.5 cover the steps. One linearity run takes 2 to 14 minutes on the extraction.
    * - Crossings
      - At ss, 3.0 V and 125 C the bit switches reach 38 ohm on the vref side, over the 24 ohm of R4.
      - low
      - No change to the switches, since INL there stays at 0.113 LSB. The case is kept as row inl_ss_hot.
      - Row inl_ss_hot in signoff/thistle.toml and the crossings run in doc/crossings.md.
+   * - R15
+     - On pd release at code 1023 out overshot its final value by 124 mV at tt, after a bias kick that collapsed and a buffer that woke with its Miller network discharged.
+     - high
+     - The bias trickles are switched by short devices, so the pd edge no longer kicks nc and kick below vss, and nc is up before the kick ends. Xload carries 60 uA, so Xdrive stays on through a slew, and in power-down an NMOS follower holds first at about 2.6 V, so the Miller loop slews out up from its own side at release (doc/failures/wake-overshoot.md).
+     - Row wake_overshoot from the wake bench, at every corner.
+   * - R16
+     - On the carry 512 to 511 the ladder node jumps 38.8 mV and out 10.9 mV, 1.16 nV s, since bits 0 to 8 reach vref before bit 9 lets go.
+     - medium
+     - Not fixed yet. The break-before-make drivers come with the core's redrawing, since the drivers are part of the drawn core (R22).
+     - Row glitch from the step bench, which stands in signoff/pending with its figure.
+   * - R17
+     - vdd to out gave 43 dB at 100 kHz and 23 dB at 1 MHz at code 512.
+     - high
+     - The ripple entered at the ladder node through the input pair's well, tied to vdd, not through the output stage. The pair now sits in its own well fed through a 40 kHz low-pass of rhigh and a MIM capacitor (doc/failures/supply-ripple-at-ladder.md).
+     - Rows psrr_100k and psrr_1m (stretch) from the psrr bench, at codes 512 and 1015, with code 64 printed.
+   * - R18
+     - The gain error of -1.6% is by construction and was not documented.
+     - low
+     - The datasheet gives the nominal -1.5625%, its reason and its spread over the corners and the 16 samples.
+     - gain_error_pct printed by the linearity bench, quoted in the datasheet's results section.
+   * - R19
+     - The drawn core is 0.25 mm2, mostly empty.
+     - high
+     - Not covered yet. The core is redrawn as one unit array with the macro's assembly, after the buffer and bias are drawn.
+     - Not yet covered.
+   * - R20
+     - Planted faults took 9 of CI's 29 minutes.
+     - low
+     - The dead-bias fault is one entry aimed at the startup bench, and the attenuator fault runs the model bench at tt alone.
+     - The CI log prints each configuration's wall time and each bench's.
+   * - R21
+     - Benches broke the loop inside thistle_buffer at its inner net, which a drawn buffer no longer has.
+     - high
+     - thistle_buffer has its inverting input as port fb, closed to out in thistle_dac. The loop, model and buffer_loop benches break the loop at pins, and the current bench lists the three cells it simulates. The core's own configuration reads the buffer and bias from their extractions.
+     - Rows phase_margin, model and buffer_pm on the extractions.
+   * - R22
+     - A repair or fault aimed at the schematic of a drawn block does nothing.
+     - high
+     - tests/faults/dead_bias.patch changes the bias's schematic and its layout script alike, with a build step, and is aimed at the startup bench. attenuator8_short patches the core's schematic and its PCell table. The drivers' repair waits for the core's redrawing.
+     - Faults dead_bias and attenuator8_short in signoff/thistle.toml, and layout_leg_half in signoff/thistle_core.toml.
+   * - R23
+     - Overshoot was held only on pd release, while the product wakes by power-up.
+     - high
+     - The wake bench releases pd and ramps the supply in 10 us and in 100 us with pd low, at codes 64, 512 and 1023, and counts the overshoot on a ramp from vdd = 3.0 V. The excursion below that is printed with its vdd and given in the datasheet's power-up note.
+     - Row wake_overshoot, and powerup_excursion_mv printed by the wake bench.
+   * - R24
+     - The trim flow's reading budget, averaging rule and protocol contradict each other.
+     - high
+     - Not covered yet. It belongs to the production trim flow, which comes after the assembled macro.
+     - Not yet covered.
+   * - R25
+     - No CI time budget for three more configurations and two more extracted blocks.
+     - medium
+     - Configurations run side by side, the buffer's and bias's fingers are merged, the DC benches read all three extractions without capacitors, and each fault runs one bench at one corner.
+     - The CI log's wall time of each configuration and each bench.
