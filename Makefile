@@ -96,7 +96,9 @@ extract-%: layout-%
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice build/extracted/$*_merged.spice
 
 layout-plot: layout
-	$${PYTHON_EXE:-python3} layout/plot.py build/layout/thistle_core.gds doc/thistle_core_layout.png
+	for block in $(BLOCKS); do \
+		$${PYTHON_EXE:-python3} layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

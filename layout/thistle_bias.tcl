@@ -1,190 +1,18 @@
-crashbackups stop
-drc off
-locking disable
-snap internal
-
-set build [file normalize build/layout]
-file mkdir $build
-
-# DRAWING
-proc rect {layer x0 y0 x1 y1} {
-    box [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
-}
-
-proc label_on {layer text x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
-    port make
-}
-
-# A net name for probes, not a port.
-proc name_on {layer text x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
-}
-
-# A straight wire along its centre line, its ends half a width past its points.
-proc wire {layer width x0 y0 x1 y1} {
-    set half [expr {$width / 2.0}]
-    if {$y0 == $y1} {
-        rect $layer [expr {min($x0, $x1) - $half}] [expr {$y0 - $half}] [expr {max($x0, $x1) + $half}] [expr {$y0 + $half}]
-    } else {
-        rect $layer [expr {$x0 - $half}] [expr {min($y0, $y1) - $half}] [expr {$x0 + $half}] [expr {max($y0, $y1) + $half}]
-    }
-}
-
-# A via array centred on a point; Magic places the cuts.
-proc via {type x y {width 0.3} {height 0.3}} {
-    rect $type [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Vias from one metal up to another, stacked at one point.
-proc stack {low high x y {width 0.4} {height 0.4}} {
-    for {set level $low} {$level < $high} {incr level} {
-        via via$level $x $y $width $height
-    }
-}
+source layout/drawing.tcl
 
 # SIZES
-# Each device's model, w, l and ng are read from the schematic, so that a
-# transistor resized there is drawn at its new size and a resistor PCell
-# that no longer matches it stops the script.
-set sizes [dict create]
-set file [open ip/thistle_bias.spice]
-foreach line [split [read $file] \n] {
-    set line [lindex [split $line ";"] 0]
-    if {![regexp {^(x\w+)\s.*\s(sg13_hv_[np]mos|rppd)\s+(.*)$} $line -> name model values]} continue
-    set size [dict create model $model ng 1]
-    foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.]+)u?} $values] {
-        dict set size $key $value
-    }
-    dict set sizes $name $size
-}
-close $file
-
-proc size {name key} {
-    global sizes
-    if {![dict exists $sizes $name $key]} {error "the schematic has no $key for $name"}
-    dict get $sizes $name $key
-}
-
-proc expect {model args} {
-    foreach name $args {
-        if {[size $name model] ne $model} {error "$name is a [size $name model] in the schematic, drawn as $model"}
-    }
-}
-
-# The width of one finger, which every device of a shared row must have.
-proc finger {args} {
-    expect [size [lindex $args 0] model] {*}$args
-    set widths [lsort -unique -real [lmap name $args {expr {[size $name w] / [size $name ng]}}]]
-    if {[llength $widths] != 1} {error "$args differ in finger width: $widths"}
-    return [lindex $widths 0]
-}
-
-proc same_length {args} {
-    set lengths [lsort -unique -real [lmap name $args {size $name l}]]
-    if {[llength $lengths] != 1} {error "$args differ in length: $lengths"}
-    return [lindex $lengths 0]
-}
+set sizes [read_sizes ip/thistle_bias.spice]
 
 # DEVICES
-# Each generated transistor is made once, then placed by its origin.
-proc fet {model w l fingers x y} {
-    global fet_cells
-    set key "$model $w $l $fingers"
-    if {![info exists fet_cells($key)]} {
-        box 0 0 0 0
-        if {[string match *pmos $model]} {set gate {topc 0 botc 1}} else {set gate {topc 1 botc 0}}
-        magic::gencell sg13g2::$model fet_scratch w $w l $l nf $fingers guard 0 \
-            conn_gates 1 viagate 100 viasrc 0 viadrn 0 {*}$gate
-        select cell fet_scratch
-        set fet_cells($key) [lindex [lindex [lindex [what -list] 2] 0] 1]
-        delete
-    }
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $fet_cells($key) child 0 0 parent ${x}um ${y}um
-}
-
-# A device of the schematic drawn as one finger.
-proc device {name x y} {
-    fet [size $name model] [size $name w] [size $name l] 1 $x $y
-}
-
-# A placed cell, which returns its bounding box in um.
-proc place {cell x y {orientation 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    box values
-}
-
-proc place_corner {cell x y {orientation 0}} {
-    lassign [place $cell 0 0 $orientation] left bottom
-    delete
-    place $cell [expr {$x - $left}] [expr {$y - $bottom}] $orientation
-}
-
-# Source and drain strips of a placed transistor, left to right.
-proc strips {x l fingers} {
-    set pitch [expr {$l + 0.38}]
-    set result {}
-    for {set i 0} {$i <= $fingers} {incr i} {
-        lappend result [expr {$x + ($i - $fingers / 2.0) * $pitch}]
-    }
-    return $result
-}
-
 # Half the width of a placed transistor's diffusion.
 proc half_width {l fingers} {
     expr {$fingers * ($l + 0.38) / 2.0 + 0.15}
-}
-
-# Gate bar of an nmos (contacts above the channel) or a pmos (below).
-proc gate_y {model w y} {
-    if {[string match *pmos $model]} {
-        expr {$y - $w / 2.0 - 0.125}
-    } else {
-        expr {$y + $w / 2.0 + 0.125}
-    }
-}
-
-proc gate_side {model} {
-    expr {[string match *pmos $model] ? -1 : 1}
 }
 
 # Strips of one net join on a Metal2 bar across the fingers.
 proc bar {xs y} {
     foreach x $xs {via via1 $x $y 0.2 0.6}
     rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.3}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.3}]
-}
-
-# The strips of one net, left to right.
-proc strips_of {xs nets net} {
-    lmap i [lsearch -all -exact $nets $net] {lindex $xs $i}
-}
-
-proc every_other {values start} {
-    set result {}
-    for {set i $start} {$i < [llength $values]} {incr i 2} {
-        lappend result [lindex $values $i]
-    }
-    return $result
-}
-
-# A via on a short strip, kept clear of the gate contact.
-proc contact {model x y} {
-    set y [expr {$y - 0.13 * [gate_side $model]}]
-    via via1 $x $y 0.2 0.29
-    return $y
-}
-
-# Metal4 from a point up or down to another, with a stack from the metal of
-# each end.
-proc riser {x y0 y1 {from 2} {to 3} {width 0.4} {height 0.4}} {
-    stack $from 4 $x $y0 $width $height
-    wire m4 0.4 $x $y0 $x $y1
-    stack $to 4 $x $y1
 }
 
 # A gate bar's stack keeps the bar's own height, so that it leaves no notch.
@@ -399,6 +227,29 @@ stack 3 4 $rtop_spine $rtop_head
 riser $res_mid $rbot_head [track rbot] 2 3
 on_bus rbot $res_mid
 
+# SMALL DEVICES
+# Each is one finger with a via on both strips. A gate on pd drops to the
+# pd line beside its row, and any other climbs to its bus track.
+proc small_device {name x y} {
+    lassign [device $name $x $y] source_x drain_x gate_bar
+    foreach strip [list $source_x $drain_x] {
+        set via_y [contact [size $name model] $strip $y]
+    }
+    list $source_x $drain_x $gate_bar $via_y
+}
+
+proc small_gate {gate x gate_bar pd_y pd_points} {
+    global gate_pad
+    upvar $pd_points points
+    if {$gate eq "pd"} {
+        wire m2 0.3 $x $gate_bar $x $pd_y
+        via via2 $x $pd_y 0.3 0.3
+        lappend points $x
+    } else {
+        to_bus $gate $x $gate_bar 2 $gate_pad
+    }
+}
+
 # SMALL NMOS
 # Power-down switches, the kick device and the cascode bias diode sit on the
 # bottom tap, their sources down to it and their drains up to the bus.
@@ -416,12 +267,7 @@ set small_nmos {
     xncb 93.0 nc nc
 }
 foreach {name x drain gate} $small_nmos {
-    device $name $x $small_y
-    lassign [strips $x [size $name l] 1] source_x drain_x
-    set gate_bar [gate_y sg13_hv_nmos [size $name w] $small_y]
-    foreach strip [list $source_x $drain_x] {
-        set via_y [contact sg13_hv_nmos $strip $small_y]
-    }
+    lassign [small_device $name $x $small_y] source_x drain_x gate_bar via_y
     wire m2 0.2 $source_x $via_y $source_x $ring_bottom
     via via1 $source_x $ring_bottom 0.3 0.3
     if {$drain eq $gate} {
@@ -431,13 +277,7 @@ foreach {name x drain gate} $small_nmos {
         wire m2 0.2 $drain_x $via_y $drain_x $drain_stack
         to_bus $drain $drain_x $drain_stack
     }
-    if {$gate eq "pd"} {
-        wire m2 0.3 $x $gate_bar $x $pd_low
-        via via2 $x $pd_low 0.3 0.3
-        lappend pd_nmos $x
-    } else {
-        to_bus $gate $x $gate_bar 2 $gate_pad
-    }
+    small_gate $gate $x $gate_bar $pd_low pd_nmos
 }
 
 # PMOS MIRROR
@@ -505,12 +345,7 @@ set small_pmos {
     xpullswitch 101.5 kicksource pd
 }
 foreach {name x drain gate} $small_pmos {
-    device $name $x $switch_y
-    lassign [strips $x [size $name l] 1] source_x drain_x
-    set gate_bar [gate_y sg13_hv_pmos [size $name w] $switch_y]
-    foreach strip [list $source_x $drain_x] {
-        set via_y [contact sg13_hv_pmos $strip $switch_y]
-    }
+    lassign [small_device $name $x $switch_y] source_x drain_x gate_bar via_y
     if {$name eq "xmpc"} {
         set ncsource_end $source_x
         wire m2 0.2 $source_x $via_y $source_x $switch_stack
@@ -524,13 +359,7 @@ foreach {name x drain gate} $small_pmos {
         kicksource {set kicksource_x $drain_x}
         default {to_bus $drain $drain_x $switch_stack}
     }
-    if {$gate eq "pd"} {
-        wire m2 0.3 $x $gate_bar $x $pd_high
-        via via2 $x $pd_high 0.3 0.3
-        lappend pd_pmos $x
-    } else {
-        to_bus $gate $x $gate_bar 2 $gate_pad
-    }
+    small_gate $gate $x $gate_bar $pd_high pd_pmos
 }
 wire m2 0.3 $ncsource_start $switch_stack $ncsource_end $switch_stack
 
@@ -548,8 +377,7 @@ riser $pd_riser $pd_low $pd_high 3 3
 set pull_l [size xpull l]
 set pull_y [expr {$ring_top + 3.7}]
 set pull_x [expr {$kicksource_x - ($pull_l + 0.38) / 2.0}]
-device xpull $pull_x $pull_y
-lassign [strips $pull_x $pull_l 1] kick_x source_x
+lassign [device xpull $pull_x $pull_y] kick_x source_x pull_gate
 set pull_stack [expr {$pull_y + 0.9}]
 foreach x [list $kick_x $source_x] {
     set via_y [contact sg13_hv_pmos $x $pull_y]
@@ -557,7 +385,6 @@ foreach x [list $kick_x $source_x] {
 }
 riser $kicksource_x $switch_stack $pull_stack 2 2
 to_bus kick $kick_x $pull_stack
-set pull_gate [gate_y sg13_hv_pmos [size xpull w] $pull_y]
 wire m2 0.3 10.0 $pull_gate 10.0 $ring_top
 via via1 10.0 $ring_top 0.3 0.3
 set pull_tap [expr {$pull_y + 1.8}]
@@ -576,7 +403,14 @@ label_on m1 vss 30.0 $ring_bottom
 label_on m1 vdd 90.0 $top_tap
 label_on m3 pd [lindex $pd_nmos 0] $pd_low
 label_on m4 ibias $ibias_x [expr {$ring_bottom - 0.1}]
-# Inner nets that the benches probe keep their names.
+
+# Inner nets that the benches probe keep their names, on labels that are
+# not ports.
+proc name_on {layer text x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $text c $layer
+}
+
 foreach net {ng pg kick rbot} {
     name_on m3 $net [lindex [lsort -real [dict get $bus_points $net]] 0] [track $net]
 }

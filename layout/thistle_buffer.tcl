@@ -1,155 +1,9 @@
-crashbackups stop
-drc off
-locking disable
-snap internal
-
-set build [file normalize build/layout]
-file mkdir $build
-
-# DRAWING
-proc rect {layer x0 y0 x1 y1} {
-    box [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
-}
-
-proc label_on {layer text x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
-    port make
-}
-
-# A straight wire along its centre line, its ends half a width past its points.
-proc wire {layer width x0 y0 x1 y1} {
-    set half [expr {$width / 2.0}]
-    if {$y0 == $y1} {
-        rect $layer [expr {min($x0, $x1) - $half}] [expr {$y0 - $half}] [expr {max($x0, $x1) + $half}] [expr {$y0 + $half}]
-    } else {
-        rect $layer [expr {$x0 - $half}] [expr {min($y0, $y1) - $half}] [expr {$x0 + $half}] [expr {max($y0, $y1) + $half}]
-    }
-}
-
-# A via array centred on a point; Magic places the cuts.
-proc via {type x y {width 0.3} {height 0.3}} {
-    rect $type [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Vias from one metal up to another, stacked at one point.
-proc stack {low high x y {width 0.4} {height 0.4}} {
-    for {set level $low} {$level < $high} {incr level} {
-        via via$level $x $y $width $height
-    }
-}
-
-# Metal4 from one point up or down to another, with a stack from the metal
-# of each end.
-proc riser {x y0 y1 {from 2} {to 2}} {
-    stack $from 4 $x $y0
-    wire m4 0.4 $x $y0 $x $y1
-    stack $to 4 $x $y1
-}
+source layout/drawing.tcl
 
 # SIZES
-# Each transistor's model, w, l and ng are read from the schematic, so that
-# a device resized there is drawn at its new size.
-set sizes [dict create]
-set file [open ip/thistle_buffer.spice]
-foreach line [split [read $file] \n] {
-    set line [lindex [split $line ";"] 0]
-    if {![regexp {^(X\w+)\s.*\s(sg13_hv_[np]mos)\s+(.*)$} $line -> name model values]} continue
-    set size [dict create model $model ng 1]
-    foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.]+)u?} $values] {
-        dict set size $key $value
-    }
-    dict set sizes $name $size
-}
-close $file
+set sizes [read_sizes ip/thistle_buffer.spice]
 
-proc size {name key} {
-    global sizes
-    if {![dict exists $sizes $name $key]} {error "the schematic has no $key for $name"}
-    dict get $sizes $name $key
-}
-
-proc expect {model args} {
-    foreach name $args {
-        if {[size $name model] ne $model} {error "$name is a [size $name model] in the schematic, drawn as $model"}
-    }
-}
-
-# The width of one finger, which every device of a shared row must have.
-proc finger {args} {
-    expect [size [lindex $args 0] model] {*}$args
-    set widths [lsort -unique -real [lmap name $args {expr {[size $name w] / [size $name ng]}}]]
-    if {[llength $widths] != 1} {error "$args differ in finger width: $widths"}
-    return [lindex $widths 0]
-}
-
-proc same_length {args} {
-    set lengths [lsort -unique -real [lmap name $args {size $name l}]]
-    if {[llength $lengths] != 1} {error "$args differ in length: $lengths"}
-    return [lindex $lengths 0]
-}
-
-# DEVICES
-# Each generated transistor is made once, then placed by its origin. With
-# joined 0 every gate keeps a contact of its own.
-proc fet {model w l fingers x y {joined 1}} {
-    global fet_cells
-    set key "$model $w $l $fingers $joined"
-    if {![info exists fet_cells($key)]} {
-        box 0 0 0 0
-        if {[string match *pmos $model]} {set gate {topc 0 botc 1}} else {set gate {topc 1 botc 0}}
-        magic::gencell sg13g2::$model fet_scratch w $w l $l nf $fingers guard 0 \
-            conn_gates $joined viagate 100 viasrc 0 viadrn 0 {*}$gate
-        select cell fet_scratch
-        set fet_cells($key) [lindex [lindex [lindex [what -list] 2] 0] 1]
-        delete
-    }
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $fet_cells($key) child 0 0 parent ${x}um ${y}um
-}
-
-# A placed cell, which returns its bounding box in um.
-proc place {cell x y {orientation 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    box values
-}
-
-proc place_corner {cell x y {orientation 0}} {
-    lassign [place $cell 0 0 $orientation] left bottom
-    delete
-    place $cell [expr {$x - $left}] [expr {$y - $bottom}] $orientation
-}
-
-# Source and drain strips of a placed transistor, left to right.
-proc strips {x l fingers} {
-    set pitch [expr {$l + 0.38}]
-    set result {}
-    for {set i 0} {$i <= $fingers} {incr i} {
-        lappend result [expr {$x + ($i - $fingers / 2.0) * $pitch}]
-    }
-    return $result
-}
-
-# Gate bar of an nmos (contacts above the channel) or a pmos (below).
-proc gate_y {model w y} {
-    if {[string match *pmos $model]} {
-        expr {$y - $w / 2.0 - 0.125}
-    } else {
-        expr {$y + $w / 2.0 + 0.125}
-    }
-}
-
-proc gate_side {model} {
-    expr {[string match *pmos $model] ? -1 : 1}
-}
-
-# The strips of one net, left to right.
-proc strips_of {xs nets net} {
-    lmap i [lsearch -all -exact $nets $net] {lindex $xs $i}
-}
-
+# BARS
 # Strips of one net join on a Metal2 bar across the fingers, at a height
 # within the channel.
 proc bars {xs nets heights} {
@@ -172,13 +26,6 @@ proc gate_bar {xs gate y} {
         via via2 $x $y 0.3 0.4
     }
     wire m3 0.4 [lindex $xs 0] $y [lindex $xs end] $y
-}
-
-# A via on a short strip, kept clear of the gate contact.
-proc contact {model x y} {
-    set y [expr {$y - 0.13 * [gate_side $model]}]
-    via via1 $x $y 0.2 0.29
-    return $y
 }
 
 # MATCHED ROW
@@ -353,10 +200,7 @@ foreach net {pbias tail out vdd cascode} {
 # The cascode bias diode, then the reference diode beside its copy into pbias.
 set bias_y 5.0
 set cascn_x 104.0
-set cascn_w [size Xcascn w]
-fet sg13_hv_nmos $cascn_w [size Xcascn l] 1 $cascn_x $bias_y
-lassign [strips $cascn_x [size Xcascn l] 1] cascn_drain cascn_source
-set cascn_gate [gate_y sg13_hv_nmos $cascn_w $bias_y]
+lassign [device Xcascn $cascn_x $bias_y] cascn_drain cascn_source cascn_gate
 set reference_x 113.0
 set reference_w [finger Xbiasn Xbiasm]
 fet sg13_hv_nmos $reference_w [same_length Xbiasn Xbiasm] 2 $reference_x $bias_y
@@ -407,15 +251,10 @@ proc switch_drop {x} {
 # the driver.
 set top_y 28.0
 set pullup_x 123.5
-set pullup_w [size Xpdbias w]
-fet sg13_hv_pmos $pullup_w [size Xpdbias l] 1 $pullup_x $top_y
-lassign [strips $pullup_x [size Xpdbias l] 1] pullup_source pullup_pbias
-set pullup_gate [gate_y sg13_hv_pmos $pullup_w $top_y]
+lassign [device Xpdbias $pullup_x $top_y] pullup_source pullup_pbias pullup_gate
 set pullup_stub $pullup_x
 set invp_x 127.5
-fet sg13_hv_pmos [size Xinvp w] [size Xinvp l] 1 $invp_x $top_y
-lassign [strips $invp_x [size Xinvp l] 1] invp_drain invp_source
-set invp_gate [gate_y sg13_hv_pmos [size Xinvp w] $top_y]
+lassign [device Xinvp $invp_x $top_y] invp_drain invp_source invp_gate
 foreach x [list $pullup_source $pullup_pbias $invp_drain $invp_source] {
     set top_via [contact sg13_hv_pmos $x $top_y]
 }
@@ -423,12 +262,8 @@ foreach x [list $pullup_source $pullup_pbias $invp_drain $invp_source] {
 # The follower that lifts first in power-down lies above the vdd well, its
 # source strip over the driver's first gate.
 set follower_y 36.5
-set follower_w [size Xpdfirst w]
-set follower_l [size Xpdfirst l]
-set follower_x [expr {$drive_first + ($follower_l + 0.38) / 2.0}]
-fet sg13_hv_nmos $follower_w $follower_l 1 $follower_x $follower_y
-lassign [strips $follower_x $follower_l 1] follower_first follower_drain
-set follower_gate [gate_y sg13_hv_nmos $follower_w $follower_y]
+set follower_x [expr {$drive_first + ([size Xpdfirst l] + 0.38) / 2.0}]
+lassign [device Xpdfirst $follower_x $follower_y] follower_first follower_drain follower_gate
 foreach x [list $follower_first $follower_drain] {
     set follower_via [contact sg13_hv_nmos $x $follower_y]
 }

@@ -1,126 +1,10 @@
-crashbackups stop
-drc off
-locking disable
-snap internal
-
-set build [file normalize build/layout]
-file mkdir $build
-
-# KIT FIGURES
-# Sheet resistances in ohm per square and via resistance per cut, as the
-# kit's standard-cell technology LEF gives them (RESISTANCE RPERSQ and RESISTANCE).
-array set sheet {m1 0.135 m2 0.103 m3 0.103 m4 0.103 m5 0.103 m6 0.021}
-array set cut_ohm {via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0}
-
-# DRAWING
-proc rect {layer x0 y0 x1 y1} {
-    box [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
-}
-
-proc label_on {layer text x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
-    port make
-}
-
-proc charge {route ohms} {
-    global routes
-    if {![dict exists $routes $route]} {dict set routes $route 0.0}
-    dict set routes $route [expr {[dict get $routes $route] + $ohms}]
-}
-
-# A straight wire along its centre line, charged to a route when one is
-# named. Its ends reach half a width past their points unless square-cut.
-proc wire {route layer width x0 y0 x1 y1 {square 0}} {
-    global sheet
-    set half [expr {$width / 2.0}]
-    set end [expr {$square ? 0.0 : $half}]
-    if {$y0 == $y1} {
-        rect $layer [expr {min($x0, $x1) - $end}] [expr {$y0 - $half}] [expr {max($x0, $x1) + $end}] [expr {$y0 + $half}]
-        set length [expr {abs($x1 - $x0)}]
-    } else {
-        rect $layer [expr {$x0 - $half}] [expr {min($y0, $y1) - $end}] [expr {$x0 + $half}] [expr {max($y0, $y1) + $end}]
-        set length [expr {abs($y1 - $y0)}]
-    }
-    if {$route ne ""} {
-        charge $route [expr {$sheet($layer) * $length / $width}]
-    }
-}
-
-# Cuts along one side of a via area, as Magic fills it.
-proc cuts {type size} {
-    if {$type eq "via5"} {
-        expr {max(1, int(($size - 0.2 + 0.42) / 0.84))}
-    } else {
-        expr {max(1, int(($size - 0.01 + 0.22) / 0.41))}
-    }
-}
-
-# A via array centred on a point; Magic places the cuts.
-proc via {route type x y {width 0.3} {height 0.3}} {
-    global cut_ohm
-    rect $type [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-    if {$route ne ""} {
-        charge $route [expr {$cut_ohm($type) / ([cuts $type $width] * [cuts $type $height])}]
-    }
-}
-
-# Vias from one metal up to another, stacked at one point.
-proc stack {route low high x y {width 0.3} {height 0.3}} {
-    for {set level $low} {$level < $high} {incr level} {
-        via $route via$level $x $y $width $height
-    }
-}
-
-# DEVICES
-# Each generated transistor is made once, then placed by its origin.
-proc fet {model w l fingers x y} {
-    global fet_cells
-    set key "$model $w $l $fingers"
-    if {![info exists fet_cells($key)]} {
-        box 0 0 0 0
-        if {[string match *pmos $model]} {set gate {topc 0 botc 1}} else {set gate {topc 1 botc 0}}
-        magic::gencell sg13g2::$model fet_scratch w $w l $l nf $fingers guard 0 \
-            conn_gates 1 viagate 100 viasrc 0 viadrn 0 {*}$gate
-        select cell fet_scratch
-        set fet_cells($key) [lindex [lindex [lindex [what -list] 2] 0] 1]
-        delete
-    }
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $fet_cells($key) child 0 0 parent ${x}um ${y}um
-}
-
-proc place {cell x y {orientation 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-}
-
-# Source and drain strips of a placed transistor, left to right.
-proc strips {x l fingers} {
-    set pitch [expr {$l + 0.38}]
-    set result {}
-    for {set i 0} {$i <= $fingers} {incr i} {
-        lappend result [expr {$x + ($i - $fingers / 2.0) * $pitch}]
-    }
-    return $result
-}
-
-# Gate bar of an nmos (contacts above the channel) or a pmos (below).
-proc gate_y {model w y} {
-    if {[string match *pmos $model]} {
-        expr {$y - $w / 2.0 - 0.125}
-    } else {
-        expr {$y + $w / 2.0 + 0.125}
-    }
-}
+source layout/drawing.tcl
 
 # CELLS
 # The kit's rppd PCells are read as they are, which keeps their EXTBlock.
 gds readonly true
 gds read $build/thistle_core_pcells.gds
 load thistle_core
-set routes [dict create]
 
 # MAIN ARRAY
 # Each pair sits at -k and +k about xrs8 in the middle, so every leg, every
@@ -174,8 +58,8 @@ dict for {k unit} $units {
     set x [expr {$k * $pitch}]
     place $cell [expr {$x - 0.5}] 0
     set top_y [expr {[dict get $unit_length $cell] + 0.28}]
-    via "" via1 $x -0.28 0.8 0.3
-    via "" via1 $x $top_y 0.8 0.3
+    via via1 $x -0.28 0.8 0.3
+    via via1 $x $top_y 0.8 0.3
     dict lappend bottom_pads $bottom [list $x -0.28]
     dict lappend top_pads $top [list $x $top_y]
 }
@@ -187,7 +71,7 @@ foreach y {-3.5 96.5} {
     set x [expr {$ring_length / 2.0}]
     place unit $x $y 270
     foreach head_x [list [expr {$x - $ring_length - 0.28}] [expr {$x + 0.28}]] {
-        via "" via1 $head_x [expr {$y + 0.5}] 0.3 0.8
+        via via1 $head_x [expr {$y + 0.5}] 0.3 0.8
         lappend ring_ends [list $head_x [expr {$y + 0.5}]]
     }
 }
@@ -199,11 +83,11 @@ proc track {net y points {more {}}} {
     set xs $more
     foreach point $points {
         lassign $point x pad_y
-        wire "" m2 0.3 $x $pad_y $x $y
-        via "" via2 $x $y 0.3 0.3
+        wire m2 0.3 $x $pad_y $x $y
+        via via2 $x $y 0.3 0.3
         lappend xs $x
     }
-    wire "" m3 0.4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    wire m3 0.4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
 }
 
 set crossing {n1 n2 n3 n4 n5 n6 n7 n8 ladder vss}
@@ -234,9 +118,9 @@ foreach net $crossing {
     set x [dict get $cross_x $net]
     set low [dict get $bottom_y $net]
     set high [dict get $top_y $net]
-    wire "" m4 0.4 $x $low $x $high
-    via "" via3 $x $low 0.4 0.4
-    via "" via3 $x $high 0.4 0.4
+    wire m4 0.4 $x $low $x $high
+    via via3 $x $low 0.4 0.4
+    via via3 $x $high 0.4 0.4
 }
 
 # TRANSISTOR WIRING
@@ -244,17 +128,9 @@ foreach net $crossing {
 # in the upper part of the channel and sources in the lower one.
 proc bar {xs y0 y1} {
     foreach x $xs {
-        via "" via1 $x [expr {($y0 + $y1) / 2.0}] 0.2 [expr {$y1 - $y0}]
+        via via1 $x [expr {($y0 + $y1) / 2.0}] 0.2 [expr {$y1 - $y0}]
     }
     rect m2 [expr {[lindex $xs 0] - 0.1}] $y0 [expr {[lindex $xs end] + 0.1}] $y1
-}
-
-proc every_other {values start} {
-    set result {}
-    for {set i $start} {$i < [llength $values]} {incr i 2} {
-        lappend result [lindex $values $i]
-    }
-    return $result
 }
 
 # A gate bar carried sideways to a Metal4 spine.
@@ -263,7 +139,7 @@ proc gate_to {model w x y fingers l spine_x} {
     set reach [expr {($fingers - 1) / 2.0 * ($l + 0.38) + $l / 2.0 + 0.19}]
     rect m2 [expr {min($x - $reach, $spine_x)}] [expr {$gate - 0.145}] [expr {max($x + $reach, $spine_x)}] [expr {$gate + 0.145}]
     rect m2 [expr {$spine_x - 0.3}] [expr {$gate - 0.3}] [expr {$spine_x + 0.3}] [expr {$gate + 0.3}]
-    stack "" 2 4 $spine_x $gate 0.4 0.4
+    stack 2 4 $spine_x $gate 0.4 0.4
 }
 
 # BIT SWITCH
@@ -285,9 +161,9 @@ proc switch_at {x0 y0} {
         set xs [strips $middle 0.6 $fingers]
         bar [every_other $xs 0] [expr {$y + 0.5}] [expr {$y + 1.3}]
         bar [every_other $xs 1] [expr {$y - 1.9}] [expr {$y - 1.1}]
-        stack "" 2 4 $middle [expr {$y + 0.9}] 0.4 0.6
+        stack 2 4 $middle [expr {$y + 0.9}] 0.4 0.6
         rect m2 [expr {min($spine($source), $middle)}] [expr {$y - 1.9}] [expr {max($spine($source), $middle)}] [expr {$y - 1.1}]
-        stack "" 2 4 $spine($source) [expr {$y - 1.5}] 0.4 0.6
+        stack 2 4 $spine($source) [expr {$y - 1.5}] 0.4 0.6
         gate_to sg13_hv_nmos 5 $middle $y $fingers 0.6 $spine($gate)
     }
 
@@ -297,11 +173,11 @@ proc switch_at {x0 y0} {
         set xs [strips $x 0.6 2]
         bar [lindex $xs 1] [expr {$y - 1.9}] [expr {$y - 1.1}]
         rect m2 [expr {min($spine($source), $x)}] [expr {$y - 1.9}] [expr {max($spine($source), $x)}] [expr {$y - 1.1}]
-        stack "" 2 4 $spine($source) [expr {$y - 1.5}] 0.4 0.6
+        stack 2 4 $spine($source) [expr {$y - 1.5}] 0.4 0.6
         gate_to sg13_hv_pmos 5 $x $y 2 0.6 $spine($gate)
     }
     bar [list [expr {$x0 + 6.02}] [expr {$x0 + 7.98}] [expr {$x0 + 16.02}] [expr {$x0 + 17.98}]] [expr {$y + 0.5}] [expr {$y + 1.3}]
-    stack "" 2 4 $middle [expr {$y + 0.9}] 0.4 0.6
+    stack 2 4 $middle [expr {$y + 0.9}] 0.4 0.6
 
     # Well, its tap and the substrate taps run on through the whole row.
     set x1 [expr {$x0 + $switch_width}]
@@ -315,7 +191,7 @@ proc switch_at {x0 y0} {
         rect psc [expr {$x0 + 0.3}] [expr {$tap_y - 0.3}] [expr {$x1 - 0.3}] [expr {$tap_y + 0.3}]
     }
     foreach net {ref onb node on ground} {
-        wire "" m4 0.4 $spine($net) $y0 $spine($net) [expr {$y0 + 36.0}]
+        wire m4 0.4 $spine($net) $y0 $spine($net) [expr {$y0 + 36.0}]
     }
 }
 
@@ -327,15 +203,15 @@ set driver_rails {vss 2.5 pdb 12.2 vdd 20.3}
 
 # A strip's drop on Metal2 to a Metal3 track.
 proc drop {x from to} {
-    via "" via1 $x $from 0.2 0.6
-    wire "" m2 0.3 $x $from $x $to
-    via "" via2 $x $to 0.3 0.3
+    via via1 $x $from 0.2 0.6
+    wire m2 0.3 $x $from $x $to
+    via via2 $x $to 0.3 0.3
 }
 
 proc pair {x y0 n_width p_width} {
     fet sg13_hv_nmos $n_width 1 1 $x [expr {$y0 + 8}]
     fet sg13_hv_pmos $p_width 1 1 $x [expr {$y0 + 16}]
-    wire "" m2 0.3 $x [gate_y sg13_hv_nmos $n_width [expr {$y0 + 8}]] $x [gate_y sg13_hv_pmos $p_width [expr {$y0 + 16}]]
+    wire m2 0.3 $x [gate_y sg13_hv_nmos $n_width [expr {$y0 + 8}]] $x [gate_y sg13_hv_pmos $p_width [expr {$y0 + 16}]]
 }
 
 proc driver_at {x0 y0} {
@@ -350,15 +226,15 @@ proc driver_at {x0 y0} {
         drop [expr {$x0 + $x}] [set $from] [expr {$y0 + $to}]
     }
     foreach {from to y} {3 6.31 4.9 7.69 11.31 4.1 16.31 21 3.3 3 11.31 19.5 16.31 21 21.1 3 17 10.6 5 7 11.4} {
-        wire "" m3 0.4 [expr {$x0 + $from}] [expr {$y0 + $y}] [expr {$x0 + $to}] [expr {$y0 + $y}]
+        wire m3 0.4 [expr {$x0 + $from}] [expr {$y0 + $y}] [expr {$x0 + $to}] [expr {$y0 + $y}]
     }
-    via "" via2 [expr {$x0 + 17}] [expr {$y0 + 10.6}] 0.3 0.3
-    via "" via2 [expr {$x0 + 7}] [expr {$y0 + 11.4}] 0.3 0.3
-    via "" via2 [expr {$x0 + 12}] [expr {$y0 + 12.2}] 0.3 0.3
-    foreach y {4.9 10.6 19.5} {via "" via3 [expr {$x0 + 3}] [expr {$y0 + $y}] 0.4 0.4}
-    foreach y {3.3 21.1} {via "" via3 [expr {$x0 + 21}] [expr {$y0 + $y}] 0.4 0.4}
-    via "" via3 [expr {$x0 + 5}] [expr {$y0 + 11.4}] 0.4 0.4
-    wire "" m4 0.4 [expr {$x0 + 5}] $y0 [expr {$x0 + 5}] [expr {$y0 + 11.4}]
+    via via2 [expr {$x0 + 17}] [expr {$y0 + 10.6}] 0.3 0.3
+    via via2 [expr {$x0 + 7}] [expr {$y0 + 11.4}] 0.3 0.3
+    via via2 [expr {$x0 + 12}] [expr {$y0 + 12.2}] 0.3 0.3
+    foreach y {4.9 10.6 19.5} {via via3 [expr {$x0 + 3}] [expr {$y0 + $y}] 0.4 0.4}
+    foreach y {3.3 21.1} {via via3 [expr {$x0 + 21}] [expr {$y0 + $y}] 0.4 0.4}
+    via via3 [expr {$x0 + 5}] [expr {$y0 + 11.4}] 0.4 0.4
+    wire m4 0.4 [expr {$x0 + 5}] $y0 [expr {$x0 + 5}] [expr {$y0 + 11.4}]
 }
 
 # The shared pd inverter drives pdb through a spine at 14 um.
@@ -370,21 +246,21 @@ proc pd_inverter_at {x0 y0} {
         drop [expr {$x0 + $x}] [set $from] [expr {$y0 + $to}]
     }
     foreach y {4.9 19.5} {
-        wire "" m3 0.4 [expr {$x0 + 11.31}] [expr {$y0 + $y}] [expr {$x0 + 14}] [expr {$y0 + $y}]
+        wire m3 0.4 [expr {$x0 + 11.31}] [expr {$y0 + $y}] [expr {$x0 + 14}] [expr {$y0 + $y}]
     }
-    foreach y {4.9 12.2 19.5} {via "" via3 [expr {$x0 + 14}] [expr {$y0 + $y}] 0.4 0.4}
-    wire "" m4 0.4 [expr {$x0 + 14}] [expr {$y0 + 4.9}] [expr {$x0 + 14}] [expr {$y0 + 19.5}]
-    wire "" m3 0.4 [expr {$x0 + 5}] [expr {$y0 + 11.4}] [expr {$x0 + 12}] [expr {$y0 + 11.4}]
-    via "" via2 [expr {$x0 + 12}] [expr {$y0 + 11.4}] 0.3 0.3
-    via "" via3 [expr {$x0 + 5}] [expr {$y0 + 11.4}] 0.4 0.4
-    wire "" m4 0.4 [expr {$x0 + 5}] $y0 [expr {$x0 + 5}] [expr {$y0 + 11.4}]
+    foreach y {4.9 12.2 19.5} {via via3 [expr {$x0 + 14}] [expr {$y0 + $y}] 0.4 0.4}
+    wire m4 0.4 [expr {$x0 + 14}] [expr {$y0 + 4.9}] [expr {$x0 + 14}] [expr {$y0 + 19.5}]
+    wire m3 0.4 [expr {$x0 + 5}] [expr {$y0 + 11.4}] [expr {$x0 + 12}] [expr {$y0 + 11.4}]
+    via via2 [expr {$x0 + 12}] [expr {$y0 + 11.4}] 0.3 0.3
+    via via3 [expr {$x0 + 5}] [expr {$y0 + 11.4}] 0.4 0.4
+    wire m4 0.4 [expr {$x0 + 5}] $y0 [expr {$x0 + 5}] [expr {$y0 + 11.4}]
 }
 
 # Rails, taps and the well of a row of drivers.
 proc driver_row {x0 x1 y0} {
     global driver_rails
     dict for {net y} $driver_rails {
-        wire "" m3 0.4 $x0 [expr {$y0 + $y}] $x1 [expr {$y0 + $y}]
+        wire m3 0.4 $x0 [expr {$y0 + $y}] $x1 [expr {$y0 + $y}]
     }
     rect nwell $x0 [expr {$y0 + 12.9}] $x1 [expr {$y0 + 24.0}]
     rect nsd [expr {$x0 + 0.4}] [expr {$y0 + 22.4}] [expr {$x1 - 0.4}] [expr {$y0 + 23.2}]
@@ -392,12 +268,12 @@ proc driver_row {x0 x1 y0} {
     rect psd $x0 [expr {$y0 + 0.6}] $x1 [expr {$y0 + 1.4}]
     rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.7}] [expr {$x1 - 0.3}] [expr {$y0 + 1.3}]
     set tap_x [expr {$x0 + 1.5}]
-    via "" via1 $tap_x [expr {$y0 + 1.0}] 0.6 0.6
-    wire "" m2 0.6 $tap_x [expr {$y0 + 1.0}] $tap_x [expr {$y0 + 2.5}]
-    via "" via2 $tap_x [expr {$y0 + 2.5}] 0.4 0.4
-    via "" via1 $tap_x [expr {$y0 + 22.8}] 0.6 0.6
-    wire "" m2 0.6 $tap_x [expr {$y0 + 22.8}] $tap_x [expr {$y0 + 20.3}]
-    via "" via2 $tap_x [expr {$y0 + 20.3}] 0.4 0.4
+    via via1 $tap_x [expr {$y0 + 1.0}] 0.6 0.6
+    wire m2 0.6 $tap_x [expr {$y0 + 1.0}] $tap_x [expr {$y0 + 2.5}]
+    via via2 $tap_x [expr {$y0 + 2.5}] 0.4 0.4
+    via via1 $tap_x [expr {$y0 + 22.8}] 0.6 0.6
+    wire m2 0.6 $tap_x [expr {$y0 + 22.8}] $tap_x [expr {$y0 + 20.3}]
+    via via2 $tap_x [expr {$y0 + 20.3}] 0.4 0.4
 }
 
 # CALIBRATION LADDER
@@ -421,13 +297,13 @@ proc calibration_at {x0 y0 ref_x} {
         if {$k < 5} {
             fet sg13_hv_nmos 0.5 1 1 [expr {$cx + 3}] [expr {$y0 + 8}]
             fet sg13_hv_pmos 1 1 1 [expr {$cx + 3}] [expr {$y0 + 16}]
-            wire "" m2 0.3 [expr {$cx + 3}] [expr {$y0 + 8.375}] [expr {$cx + 3}] [expr {$y0 + 15.375}]
+            wire m2 0.3 [expr {$cx + 3}] [expr {$y0 + 8.375}] [expr {$cx + 3}] [expr {$y0 + 15.375}]
             # The 0.5 um inverter's strips are short: keep their vias clear of the gate bar.
             set low [expr {$y0 + 7.87}]
             foreach {x to} {2.31 4.1 3.69 2.5} {
-                via "" via1 [expr {$cx + $x}] $low 0.2 0.29
-                wire "" m2 0.3 [expr {$cx + $x}] $low [expr {$cx + $x}] [expr {$y0 + $to}]
-                via "" via2 [expr {$cx + $x}] [expr {$y0 + $to}] 0.3 0.3
+                via via1 [expr {$cx + $x}] $low 0.2 0.29
+                wire m2 0.3 [expr {$cx + $x}] $low [expr {$cx + $x}] [expr {$y0 + $to}]
+                via via2 [expr {$cx + $x}] [expr {$y0 + $to}] 0.3 0.3
             }
             drop [expr {$cx + 2.31}] $p [expr {$y0 + 19.5}]
             drop [expr {$cx + 3.69}] $p [expr {$y0 + 20.3}]
@@ -440,34 +316,34 @@ proc calibration_at {x0 y0 ref_x} {
             drop [expr {$cx + $x}] [set $from] [expr {$y0 + $to}]
         }
         foreach y {4.9 22.7} {
-            wire "" m3 0.4 [expr {$cx + 6.51}] [expr {$y0 + $y}] [expr {$cx + 10.51}] [expr {$y0 + $y}]
-            via "" via3 [expr {$cx + 9}] [expr {$y0 + $y}] 0.4 0.4
+            wire m3 0.4 [expr {$cx + 6.51}] [expr {$y0 + $y}] [expr {$cx + 10.51}] [expr {$y0 + $y}]
+            via via3 [expr {$cx + 9}] [expr {$y0 + $y}] 0.4 0.4
         }
         if {$k < 5} {
             foreach {x y} {7 10.125 11 9.125} {
-                wire "" m2 0.3 [expr {$cx + $x}] [expr {$y0 + $y}] [expr {$cx + $x}] [expr {$y0 + 14.875}]
+                wire m2 0.3 [expr {$cx + $x}] [expr {$y0 + $y}] [expr {$cx + $x}] [expr {$y0 + 14.875}]
             }
             foreach y {4.1 19.5} {
-                wire "" m3 0.4 [expr {$cx + 1}] [expr {$y0 + $y}] [expr {$cx + 2.31}] [expr {$y0 + $y}]
+                wire m3 0.4 [expr {$cx + 1}] [expr {$y0 + $y}] [expr {$cx + 2.31}] [expr {$y0 + $y}]
             }
-            wire "" m3 0.4 [expr {$cx + 3}] [expr {$y0 + 11.0}] [expr {$cx + 7}] [expr {$y0 + 11.0}]
-            wire "" m3 0.4 [expr {$cx + 1}] [expr {$y0 + 11.8}] [expr {$cx + 11}] [expr {$y0 + 11.8}]
+            wire m3 0.4 [expr {$cx + 3}] [expr {$y0 + 11.0}] [expr {$cx + 7}] [expr {$y0 + 11.0}]
+            wire m3 0.4 [expr {$cx + 1}] [expr {$y0 + 11.8}] [expr {$cx + 11}] [expr {$y0 + 11.8}]
             foreach {x y} {3 11.0 7 11.0 11 11.8} {
-                via "" via2 [expr {$cx + $x}] [expr {$y0 + $y}] 0.3 0.3
+                via via2 [expr {$cx + $x}] [expr {$y0 + $y}] 0.3 0.3
             }
             foreach y {4.1 11.8 19.5} {
-                via "" via3 [expr {$cx + 1}] [expr {$y0 + $y}] 0.4 0.4
+                via via3 [expr {$cx + 1}] [expr {$y0 + $y}] 0.4 0.4
             }
-            wire "" m4 0.4 [expr {$cx + 1}] [expr {$y0 + 4.1}] [expr {$cx + 1}] [expr {$y0 + 19.5}]
-            via "" via3 [expr {$cx + 5}] [expr {$y0 + 11.0}] 0.4 0.4
+            wire m4 0.4 [expr {$cx + 1}] [expr {$y0 + 4.1}] [expr {$cx + 1}] [expr {$y0 + 19.5}]
+            via via3 [expr {$cx + 5}] [expr {$y0 + 11.0}] 0.4 0.4
             dict set ports t$k [list [expr {$cx + 5}] [expr {$y0 + 11.0}]]
             set node s$k
         } else {
             # Termination switch: its on gate at vss, its onb gate at vdd.
-            wire "" m2 0.2 [expr {$cx + 7}] [expr {$y0 + 2.5}] [expr {$cx + 7}] [expr {$y0 + 14.875}]
-            via "" via2 [expr {$cx + 7}] [expr {$y0 + 2.5}] 0.3 0.3
-            wire "" m2 0.2 [expr {$cx + 11}] [expr {$y0 + 9.125}] [expr {$cx + 11}] [expr {$y0 + 20.3}]
-            via "" via2 [expr {$cx + 11}] [expr {$y0 + 20.3}] 0.2 0.4
+            wire m2 0.2 [expr {$cx + 7}] [expr {$y0 + 2.5}] [expr {$cx + 7}] [expr {$y0 + 14.875}]
+            via via2 [expr {$cx + 7}] [expr {$y0 + 2.5}] 0.3 0.3
+            wire m2 0.2 [expr {$cx + 11}] [expr {$y0 + 9.125}] [expr {$cx + 11}] [expr {$y0 + 20.3}]
+            via via2 [expr {$cx + 11}] [expr {$y0 + 20.3}] 0.2 0.4
             set node st
         }
         dict set spines $node [expr {$cx + 9}]
@@ -476,8 +352,8 @@ proc calibration_at {x0 y0 ref_x} {
     # Rails of the row, the well and its taps.
     set x1 [expr {$x0 + 76}]
     foreach y {3.3 21.1} {
-        wire "" m3 0.4 [expr {min($x0, $ref_x)}] [expr {$y0 + $y}] [expr {max($x1, $ref_x)}] [expr {$y0 + $y}]
-        via "" via3 $ref_x [expr {$y0 + $y}] 0.4 0.4
+        wire m3 0.4 [expr {min($x0, $ref_x)}] [expr {$y0 + $y}] [expr {max($x1, $ref_x)}] [expr {$y0 + $y}]
+        via via3 $ref_x [expr {$y0 + $y}] 0.4 0.4
     }
     rect nwell $x0 [expr {$y0 + 12.9}] $x1 [expr {$y0 + 25.4}]
     rect nsd [expr {$x0 + 0.4}] [expr {$y0 + 23.8}] [expr {$x1 - 0.4}] [expr {$y0 + 24.6}]
@@ -498,8 +374,8 @@ proc calibration_at {x0 y0 ref_x} {
         lassign $unit low high
         set x [expr {$x0 + 4 + 2 * $j}]
         place calibration_unit [expr {$x - 0.25}] $bottom
-        via "" via1 $x [expr {$bottom - 0.28}] 0.3 0.29
-        via "" via1 $x [expr {$bottom + $length + 0.28}] 0.3 0.29
+        via via1 $x [expr {$bottom - 0.28}] 0.3 0.29
+        via via1 $x [expr {$bottom + $length + 0.28}] 0.3 0.29
         dict lappend bottom_pads $low [list $x [expr {$bottom - 0.28}]]
         dict lappend top_pads $high [list $x [expr {$bottom + $length + 0.28}]]
         incr j
@@ -513,8 +389,8 @@ proc calibration_at {x0 y0 ref_x} {
         if {[dict exists $spines $net]} {
             set spine_x [dict get $spines $net]
             lappend more $spine_x
-            wire "" m4 0.4 $spine_x [expr {$y0 + 4.9}] $spine_x $y
-            via "" via3 $spine_x $y 0.4 0.4
+            wire m4 0.4 $spine_x [expr {$y0 + 4.9}] $spine_x $y
+            via via3 $spine_x $y 0.4 0.4
         }
         track $net $y [dict get $bottom_pads $net] $more
         dict set bottom_track $net $y
@@ -527,9 +403,9 @@ proc calibration_at {x0 y0 ref_x} {
         track $net $y [dict get $top_pads $net] $more
         if {[dict exists $crossing $net]} {
             set x [expr {$x0 + [dict get $crossing $net]}]
-            wire "" m4 0.4 $x [dict get $bottom_track $net] $x $y
-            via "" via3 $x [dict get $bottom_track $net] 0.4 0.4
-            via "" via3 $x $y 0.4 0.4
+            wire m4 0.4 $x [dict get $bottom_track $net] $x $y
+            via via3 $x [dict get $bottom_track $net] 0.4 0.4
+            via via3 $x $y 0.4 0.4
         }
         incr i
     }
@@ -557,7 +433,7 @@ proc route_name {group bit} {
 # SWITCHES AND DRIVERS
 driver_row [expr {[slot_x 0] - 24}] [expr {[slot_x 10] + 24}] $driver_y
 pd_inverter_at [expr {[slot_x 0] - 24}] $driver_y
-wire "" m4 0.4 [expr {[slot_x 0] - 19}] $bottom_edge [expr {[slot_x 0] - 19}] $driver_y
+wire m4 0.4 [expr {[slot_x 0] - 19}] $bottom_edge [expr {[slot_x 0] - 19}] $driver_y
 label_on m4 pd [expr {[slot_x 0] - 19}] [expr {$bottom_edge + 0.5}]
 set j 0
 foreach bit $order {
@@ -565,14 +441,14 @@ foreach bit $order {
     switch_at $x0 $switch_y
     if {$bit eq "term"} {
         foreach {dx rail} {3 20.3 21 2.5} {
-            wire "" m4 0.4 [expr {$x0 + $dx}] [expr {$driver_y + $rail}] [expr {$x0 + $dx}] $switch_y
-            via "" via3 [expr {$x0 + $dx}] [expr {$driver_y + $rail}] 0.4 0.4
+            wire m4 0.4 [expr {$x0 + $dx}] [expr {$driver_y + $rail}] [expr {$x0 + $dx}] $switch_y
+            via via3 [expr {$x0 + $dx}] [expr {$driver_y + $rail}] 0.4 0.4
         }
     } else {
         driver_at $x0 $driver_y
-        wire "" m4 0.4 [expr {$x0 + 3}] [expr {$driver_y + 4.9}] [expr {$x0 + 3}] $switch_y
-        wire "" m4 0.4 [expr {$x0 + 21}] [expr {$driver_y + 3.3}] [expr {$x0 + 21}] $switch_y
-        wire "" m4 0.4 [expr {$x0 + 5}] $bottom_edge [expr {$x0 + 5}] $driver_y
+        wire m4 0.4 [expr {$x0 + 3}] [expr {$driver_y + 4.9}] [expr {$x0 + 3}] $switch_y
+        wire m4 0.4 [expr {$x0 + 21}] [expr {$driver_y + 3.3}] [expr {$x0 + 21}] $switch_y
+        wire m4 0.4 [expr {$x0 + 5}] $bottom_edge [expr {$x0 + 5}] $driver_y
         label_on m4 code$bit [expr {$x0 + 5}] [expr {$bottom_edge + 0.5}]
     }
     dict set slot $bit $j
@@ -584,10 +460,10 @@ set tap_x [slot_x 0]
 foreach {y net x rail} [list 8 vss -135 2.5 16 vss -135 2.5 34 vdd -133 20.3] {
     set y [expr {$switch_y + $y}]
     rect m1 [expr {$x - 1}] [expr {$y - 0.25}] $tap_x [expr {$y + 0.25}]
-    via "" via1 $x $y 0.6 0.5
-    stack "" 2 4 $x $y 0.6 0.6
-    wire "" m4 0.4 $x $y $x [expr {$driver_y + $rail}]
-    via "" via3 $x [expr {$driver_y + $rail}] 0.4 0.4
+    via via1 $x $y 0.6 0.5
+    stack 2 4 $x $y 0.6 0.6
+    wire m4 0.4 $x $y $x [expr {$driver_y + $rail}]
+    via via3 $x [expr {$driver_y + $rail}] 0.4 0.4
 }
 
 # EQUAL BRANCHES
@@ -644,16 +520,16 @@ dict for {key branch} $branches {
     lassign $key group j
     lassign $branch fixed layer length x y
     set name [route_name ${group}_bit [lindex $order $j]]
-    wire $name m5 [dict get $widths $key] 0 $y $x $y 1
-    via $name via4 $x $y $via4_size $via4_size
-    wire $name m4 $via4_size $x $y $x $switch_y 1
+    wire m5 [dict get $widths $key] 0 $y $x $y 1 $name
+    via via4 $x $y $via4_size $via4_size $name
+    wire m4 $via4_size $x $y $x $switch_y 1 $name
 }
 set half [expr {$star_pad / 2.0}]
 rect m5 -$half [expr {$vref_top + 3}] $half [expr {$vref_top - 5 * $level_pitch - 2.5}]
 rect m5 -$half [expr {$vss_top + 2.5}] $half [expr {$vss_top - 5 * $level_pitch - 2.5}]
-via vref_shared via5 0 $vref_point 8.0 8.0
-wire vref_shared m6 8.0 0 $bottom_edge 0 $vref_point 1
-wire vss_shared m5 $star_pad 0 [expr {$bottom_edge + 1.5}] 0 $vss_point 1
+via via5 0 $vref_point 8.0 8.0 vref_shared
+wire m6 8.0 0 $bottom_edge 0 $vref_point 1 vref_shared
+wire m5 $star_pad 0 [expr {$bottom_edge + 1.5}] 0 $vss_point 1 vss_shared
 label_on m6 vref 0 [expr {$bottom_edge + 0.5}]
 
 # LEG ROUTES
@@ -695,12 +571,12 @@ dict for {bit branch} $branches {
     set short [expr {$target - $fixed - $sheet(m3) * $length / $across}]
     set down [expr {$short > 0.01 ? round(100 * $sheet(m4) * $drop_length / ($sheet(m4) * $drop_length + $short)) / 100.0 : 1.0}]
 
-    via $name via1 $head_x -0.28 0.8 0.3
-    wire $name m2 1.0 $head_x -0.28 $head_x $y 1
-    via $name via2 $head_x $y 1.0 2.0
-    wire $name m3 $across $head_x $y $node_x $y 1
-    via $name via3 $node_x $y 2.0 2.0
-    wire $name m4 $down $node_x $y $node_x $switch_top 1
+    via via1 $head_x -0.28 0.8 0.3 $name
+    wire m2 1.0 $head_x -0.28 $head_x $y 1 $name
+    via via2 $head_x $y 1.0 2.0 $name
+    wire m3 $across $head_x $y $node_x $y 1 $name
+    via via3 $node_x $y 2.0 2.0 $name
+    wire m4 $down $node_x $y $node_x $switch_top 1 $name
     dict set leg_y $bit $y
 }
 
@@ -720,24 +596,24 @@ dict for {bit placement} $calibration {
 
     set y [dict get $leg_y $bit]
     set node_x [expr {[slot_x [dict get $slot $bit]] + 12}]
-    wire "" m3 0.6 $node_x $y $ref_x $y
-    wire "" m4 0.4 $ref_x [expr {$calibration_y + 3.3}] $ref_x $y
-    via "" via3 $ref_x $y 0.6 0.6
+    wire m3 0.6 $node_x $y $ref_x $y
+    wire m4 0.4 $ref_x [expr {$calibration_y + 3.3}] $ref_x $y
+    via via3 $ref_x $y 0.6 0.6
 
     for {set k 0} {$k < 5} {incr k} {
         lassign [dict get $ports t$k] x
-        wire "" m4 0.4 $x $bottom_edge $x [expr {$calibration_y + 11.0}]
+        wire m4 0.4 $x $bottom_edge $x [expr {$calibration_y + 11.0}]
         label_on m4 trim${bit}_$k $x [expr {$bottom_edge + 0.5}]
     }
 
     place $attenuator $attenuator_x 0
     set first [expr {$attenuator_x + 0.25}]
     lassign [dict get $ports out] out_x
-    via "" via1 $first -0.3 0.3 0.29
-    wire "" m2 0.3 $first -0.3 $first $c_y
-    via "" via2 $first $c_y 0.3 0.3
-    wire "" m3 0.4 $out_x $c_y $first $c_y
-    via "" via3 $out_x $c_y 0.4 0.4
+    via via1 $first -0.3 0.3 0.29
+    wire m2 0.3 $first -0.3 $first $c_y
+    via via2 $first $c_y 0.3 0.3
+    wire m3 0.4 $out_x $c_y $first $c_y
+    via via3 $out_x $c_y 0.4 0.4
 
     # The far end: the straight unit's top, or a bent one's last stripe.
     if {$bends == 0} {
@@ -748,12 +624,12 @@ dict for {bit placement} $calibration {
         set end_y -0.3
     }
     set m_y [dict get $top_y m$bit]
-    via "" via1 $end_x $end_y 0.3 0.29
+    via via1 $end_x $end_y 0.3 0.29
     rect m2 [expr {$end_x - 0.3}] [expr {$end_y - 0.3}] [expr {$end_x + 0.3}] [expr {$end_y + 0.3}]
-    stack "" 2 4 $end_x $end_y 0.4 0.4
-    wire "" m4 0.4 $end_x $end_y $end_x $m_y
-    via "" via3 $end_x $m_y 0.4 0.4
-    wire "" m3 0.4 0 $m_y $end_x $m_y
+    stack 2 4 $end_x $end_y 0.4 0.4
+    wire m4 0.4 $end_x $end_y $end_x $m_y
+    via via3 $end_x $m_y 0.4 0.4
+    wire m3 0.4 0 $m_y $end_x $m_y
 }
 
 # SUPPLIES
@@ -761,16 +637,16 @@ dict for {bit placement} $calibration {
 # vdd rail along the top; every row's rails run out to them.
 set edge_spines [list $left_edge vss [expr {$left_edge + 2}] vdd $right_edge vss [expr {$right_edge - 2}] vdd]
 foreach {x net} $edge_spines {
-    wire "" m4 0.6 $x [expr {$bottom_edge + 0.5}] $x [expr {$top_edge - 1}]
+    wire m4 0.6 $x [expr {$bottom_edge + 0.5}] $x [expr {$top_edge - 1}]
 }
-wire "" m5 2.0 $left_edge [expr {$bottom_edge + 1.5}] $right_edge [expr {$bottom_edge + 1.5}]
-wire "" m5 2.0 $left_edge [expr {$top_edge - 1}] $right_edge [expr {$top_edge - 1}]
+wire m5 2.0 $left_edge [expr {$bottom_edge + 1.5}] $right_edge [expr {$bottom_edge + 1.5}]
+wire m5 2.0 $left_edge [expr {$top_edge - 1}] $right_edge [expr {$top_edge - 1}]
 foreach {x net} $edge_spines {
-    via "" via4 $x [expr {$net eq "vss" ? $bottom_edge + 1.5 : $top_edge - 1}] 0.6 1.2
+    via via4 $x [expr {$net eq "vss" ? $bottom_edge + 1.5 : $top_edge - 1}] 0.6 1.2
 }
 proc to_edge {x0 x1 y spine} {
-    wire "" m3 0.4 $x0 $y $x1 $y
-    via "" via3 $spine $y 0.4 0.4
+    wire m3 0.4 $x0 $y $x1 $y
+    via via3 $spine $y 0.4 0.4
 }
 set driver_left [expr {[slot_x 0] - 24}]
 to_edge $left_edge $driver_left [expr {$driver_y + 2.5}] $left_edge
@@ -786,9 +662,9 @@ to_edge 45.0 $right_edge [dict get $bottom_y vss] $right_edge
 
 # PINS
 set ladder_x 46.0
-wire "" m3 0.4 [dict get $cross_x ladder] [dict get $top_y ladder] $ladder_x [dict get $top_y ladder]
-via "" via3 $ladder_x [dict get $top_y ladder] 0.4 0.4
-wire "" m4 0.4 $ladder_x [dict get $top_y ladder] $ladder_x $top_edge 1
+wire m3 0.4 [dict get $cross_x ladder] [dict get $top_y ladder] $ladder_x [dict get $top_y ladder]
+via via3 $ladder_x [dict get $top_y ladder] 0.4 0.4
+wire m4 0.4 $ladder_x [dict get $top_y ladder] $ladder_x $top_edge 1
 label_on m4 ladder $ladder_x [expr {$top_edge - 0.3}]
 label_on m5 vdd 0 [expr {$top_edge - 1}]
 label_on m5 vss 0 [expr {$bottom_edge + 1.5}]
