@@ -7,7 +7,7 @@ Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2. It sets t
              │       thistle_core                          thistle_buffer
  code[9:0] ──┤  bit switches (TG to vref or vss)          PMOS-input two-stage Miller
  trim6..9 ───┤  10-bit R-2R ladder ── ladder ───────────► inp        out ───┬── out (10 pF)
- pd ─────────┤  4 calibration ladders + attenuators                         │
+ pd ─────────┤  4 calibration ladders + attenuators        fb ◄─────────────┤
              └──────────────────────────────                 pd ─► pull-down to vss
                                                                   ibias ▲
  pd ──► thistle_bias: beta multiplier, start-up, power-down ── ibias ──┘
@@ -15,12 +15,12 @@ Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2. It sets t
 
 ## Blocks and pins
 
-Each block is one hand-written SPICE file under ip/. thistle_dac wires the three leaf blocks and holds the drawn core's shared vref and vss route resistances, valued from the layout's route report.
+Each block is one hand-written SPICE file under ip/ and is drawn by a Magic script of its own under layout/. thistle_dac wires the three leaf blocks, closes the buffer's fb to out, and holds the drawn core's shared vref and vss route resistances, valued from the layout's route report.
 
 | Block | File | Function |
 |---|---|---|
 | thistle_core | ip/thistle_core.spice | ladder, calibration ladders, attenuators, bit and trim switches with their drivers |
-| thistle_buffer | ip/thistle_buffer.spice | unity-gain buffer into 10 pF, power-down and output pull-down |
+| thistle_buffer | ip/thistle_buffer.spice | two-stage amplifier with its inverting input on pin fb, in unity gain into 10 pF, with a filtered input well, power-down and output pull-down |
 | thistle_bias | ip/thistle_bias.spice | beta-multiplier reference of about 5 uA, start-up and power-down |
 | thistle_dac | ip/thistle_dac.spice | top level |
 
@@ -90,7 +90,7 @@ It then runs the compiled model in ngspice and compares it with the transistors 
 
 `make study` runs the model's equations over 500 resistor draws at the kit's rppd matching, with 0 to 4 trimmed MSBs and calibration ladders of 2 to 6 bits, beside the plan's yield bound and the paper's mean-INL formula adapted to an attenuated trim (doc/study.md). At the built four MSBs and 5 bits the mean INL after calibration is 0.135 LSB and the worst 0.241 LSB, and every draw meets the INL and DNL rows. Bit 9's error against the untrimmed bits' scale has a sigma of 0.90 LSB, where the plan estimated 0.5 LSB, so its span of about 4 LSB each way covers 4.4 sigma and the yield bound is 99.998%.
 
-The model's largest departure comes with the words away from 16, 0.097 to 0.104 LSB against 0.023 to 0.057 LSB with words 16. A deliberate slip in tests/faults/attenuator8_short.patch draws and netlists bit 8's attenuator at 11R in place of 27R. The fitted step of bit 8 then reads 0.504 LSB at tt (`signoff sim` of bench model on a patched copy), and row trim_step_max fails, which `signoff run` checks as fault attenuator8_short. The other planted faults are a dead bias start-up (tests/faults/dead_bias.patch), which the function, wake, startup and current benches refuse, and a layout slip (tests/faults/layout_leg_half.patch), which LVS catches.
+The model's largest departure comes with the words away from 16, 0.097 to 0.104 LSB against 0.023 to 0.057 LSB with words 16. A deliberate slip in tests/faults/attenuator8_short.patch draws and netlists bit 8's attenuator at 11R in place of 27R. The fitted step of bit 8 then reads 0.504 LSB at tt (`signoff sim` of bench model on a patched copy), and row trim_step_max fails, which `signoff run` checks as fault attenuator8_short with the model bench at tt. The other planted faults are a dead bias start-up (tests/faults/dead_bias.patch), drawn and netlisted alike so that LVS still matches, which the startup bench refuses, and a layout slip in the core (tests/faults/layout_leg_half.patch), which LVS catches.
 
 ## Layout
 
@@ -100,6 +100,16 @@ thistle_core is drawn by layout/thistle_core.tcl, a Magic script that places the
 
 The script also reports every route's resistance from its drawn length, width and vias (build/layout/thistle_core_routes.txt). The shared vref and vss routes are 0.26 and 0.46 ohm, each branch about 8.9 ohm and each leg route about 20.8 ohm, equal within 0.06 ohm in every group. Extraction keeps capacitance only, so the benches put the two shared routes in series with the core's pins, and `make routes` fails when a shared route exceeds 1 ohm or two routes of a group differ by more than 0.5 ohm. The equal branch and leg routes add to every leg alike and are not simulated. A nodal solution of the ladder with 37 ohm on every leg (scripts/ladder_lengths.tcl with its leg route raised) moves no bit by more than 0.06 LSB.
 
+thistle_buffer is drawn by layout/thistle_buffer.tcl, which reads every transistor's size from the schematic. The input pair is one diffusion of interleaved fingers with a dummy at each end, in an n-well of its own on the filtered net well with an n+ ring. The NMOS mirror and its cascodes are interleaved the same way with dummies. The Miller and well-filter capacitors are the kit's cmim PCells and lie over the circuit, and the well resistor is an rhigh PCell of eight stripes. The block is 131.4 x 74.7 um.
+
+![thistle_buffer layout](doc/thistle_buffer_layout.png)
+
+thistle_bias is drawn by layout/thistle_bias.tcl. The pair is a 3 x 3 array of eight-finger units with xmn1 in the middle and the eight units of xmn2 around it, dummies at the row ends and a p+ ring around the array. The PMOS mirror is interleaved with xmp2 at the centre and xmp1 and xmout one finger either side. The resistor is the kit's rppd PCell. The block is about 104 x 59 um.
+
+![thistle_bias layout](doc/thistle_bias_layout.png)
+
+Each drawn block has a configuration of kind analog with one row on its extraction: signoff/thistle_core.toml (core_inl), signoff/thistle_buffer.toml (buffer_pm, bench buffer_loop) and signoff/thistle_bias.toml (bias_startup, bench bias_startup). The buffer's bench is fed by the bias's extraction and the bias's bench is loaded by the buffer's bias input, as in thistle_dac. The core's bench reads the buffer and bias from their extractions.
+
 ## Using it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Tcl 8.6, GNU make, Magic, Netgen, KLayout with a Python that imports klayout (`PYTHON_EXE`), and `signoff`, which is a required tool. `make study` and `make plots` also need gnuplot (Debian's gnuplot-nox), and CI runs neither. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
@@ -108,11 +118,11 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Tcl 
 |---|---|
 | `make` | the calibration and code sweep (bench linearity) and the whole-circuit transient (bench function) at tt, printing the words, INL and DNL |
 | `make model` | compiles model/thistle_dac.va into build/model/thistle_dac.osdi |
-| `make test` | the Tcl tests under tests/, the route check, then `signoff run` on each configuration in signoff/ |
-| `make layout` | draws thistle_core into build/layout/thistle_core.gds with its route report |
-| `make extract` | extracts the drawn core and merges its parallel fingers |
+| `make test` | the Tcl tests under tests/, the route check, then `signoff run` on each configuration in signoff/, side by side, printing each one's wall time and each bench's |
+| `make layout` | draws every block into build/layout/, with the core's route report |
+| `make extract` | extracts every drawn block and merges its parallel fingers |
 | `make crossings` | the shortest benches at the crossings, written to doc/crossings.md |
-| `make layout-plot` | the layout picture in doc/ |
+| `make layout-plot` | the layout pictures in doc/ |
 | `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner while designing |
 | `make lengths` | the nodal solution that sizes the ladder's resistor lengths |
 | `make study` | the model's INL after calibration against calibration length over random resistor draws, written to doc/study.md |
