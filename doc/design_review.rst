@@ -31,7 +31,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - Unequal vref-side and vss-side switches break superposition by 0.34 LSB.
      - medium
      - Switches sized for under 24 ohm at 3.0 V and -40 C on the vref side, with the vss side within 5 ohm.
-     - The linearity bench prints the vref side of the bit-9 switch (18.3 ohm at tt, 20.0 at ss_cold, 20.2 at ff_hot). At the crossing of ss, 3.0 V and 125 C it reaches 37.8 ohm, and row inl_ss_hot holds INL there (0.113 LSB). The vss side is no longer printed, since at code 511 the reference current also returns through the calibration ladders. The model bench fits the weights over the whole code sweep, and row model holds the model to the extracted core within 0.104 LSB at every corner.
+     - The linearity bench prints the vref side of the bit-9 switch (18.3 ohm at tt, 20.0 at ss_cold, 20.2 at ff_hot). At the crossing of ss, 3.0 V and 125 C it reaches 37.8 ohm, and row inl_ss_hot holds INL there (0.180 LSB). The vss side is no longer printed, since at code 511 the reference current also returns through the calibration ladders. The model bench fits the weights over the whole code sweep, and row model holds the model to the extracted blocks within 0.130 LSB at every corner.
    * - R5
      - The reference current peaks at alternating codes and at calibration words near 11 and 21.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - Loop gain falls to 45 dB at code 8, where the output NMOS is in triode.
      - medium
      - The loop bench measures codes 8, 512 and 1015 and reports the worst.
-     - phase_margin (88.8, 71.5 and 71.9 deg at tt on the extraction).
+     - phase_margin (89.9, 80.6 and 80.8 deg at codes 8, 512 and 1015 at tt on the extraction).
    * - R11
      - m= on kit devices shares one mismatch draw between the copies.
      - medium
@@ -85,7 +85,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - Crossings
      - At ss, 3.0 V and 125 C the bit switches reach 38 ohm on the vref side, over the 24 ohm of R4.
      - low
-     - No change to the switches, since INL there stays at 0.113 LSB. The case is kept as row inl_ss_hot.
+     - No change to the switches, since INL there stays at 0.180 LSB on the extraction. The case is kept as row inl_ss_hot. The crossings run after the wake repairs misses function at ff, 3.6 V, 125 C (1.095 LSB) and gives wake no figure at ff, 3.6 V, -40 C; both stand in signoff/pending.
      - Row inl_ss_hot in signoff/thistle.toml and the crossings run in doc/crossings.md.
    * - R15
      - On pd release at code 1023 out overshot its final value by 124 mV at tt, after a bias kick that collapsed and a buffer that woke with its Miller network discharged.
@@ -115,7 +115,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R20
      - Planted faults took 9 of CI's 29 minutes.
      - low
-     - The dead-bias fault is one entry aimed at the startup bench, and the attenuator fault runs the model bench at tt alone.
+     - The dead-bias fault is one entry aimed at the startup bench. The attenuator fault reruns its model row, whose corners run side by side.
      - The CI log prints each configuration's wall time and each bench's.
    * - R21
      - Benches broke the loop inside thistle_buffer at its inner net, which a drawn buffer no longer has.
@@ -140,5 +140,5 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R25
      - No CI time budget for three more configurations and two more extracted blocks.
      - medium
-     - Configurations run side by side, the buffer's and bias's fingers are merged, the DC benches read all three extractions without capacitors, and each fault runs one bench at one corner.
-     - The CI log's wall time of each configuration and each bench.
+     - Configurations run side by side, the buffer's and bias's fingers are merged, the DC benches read all three extractions without capacitors, the dead-bias fault runs one bench at one corner, and the attenuator fault reruns its row without a clean run of its own.
+     - The CI log's wall time of each configuration and each bench. A clean clone's .ci/run took 1350 s for make test, with signoff/thistle.toml at 1333 s, 474 s of it the faults group while attenuator8_short ran the model bench as a command, and the three drawn blocks' configurations at 174, 9 and 9 s. attenuator8_short now reruns its row, whose three corners run side by side in 258 s, without a clean run of its own.

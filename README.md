@@ -35,31 +35,48 @@ Each block is one hand-written SPICE file under ip/ and is drawn by a Magic scri
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core is its Magic extraction with parallel fingers merged and thistle_buffer and thistle_bias are schematics with estimated wire loads. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held.
+Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic without wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. Row glitch stands in signoff/pending.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| INL after calibration, inl_lsb | 1.0 LSB | 0.063 | 0.063 | 0.056 | 0.056 | 0.106 | 0.106 |
+| INL after calibration, inl_lsb | 1.0 LSB | 0.093 | 0.093 | 0.073 | 0.073 | 0.173 | 0.173 |
 | DNL after calibration, dnl_lsb | 0.75 LSB | 0.052 | 0.052 | 0.066 | 0.066 | 0.034 | 0.034 |
 | smallest step, step_min_lsb | 0 LSB or more | 0.972 | 0.972 | 0.973 | 0.973 | 0.967 | 0.967 |
-| INL, DNL, smallest step on 16 mismatch samples | 1.0, 0.75, 0 LSB | not run | 0.229, 0.299, 0.701 | | | | |
-| function, track_lsb | 1.0 LSB | 0.063 | 0.063 | 0.052 | 0.052 | 0.107 | 0.107 |
-| noise, noise_uv | 40 uV | 12.1 | 12.1 | 10.9 | 10.9 | 13.7 | 13.7 |
-| phase margin, pm_deg | 55 deg | 71.5 | 71.6 | 74.1 | 74.2 | 67.4 | 67.5 |
-| wake, wake_us | 20 us | 0.98 | 0.98 | 1.16 | 1.16 | 0.85 | 0.85 |
-| startup, start_us | 10 us | 0.56 | 0.56 | 0.55 | 0.55 | 0.51 | 0.51 |
-| power-down current, ipd_ua | 1 uA | | | | | 0.020 | 0.016 |
-| supply plus reference, iq_ua | 400 uA | 160.4 | 160.4 | | | | |
-| model against transistors, error_lsb | 0.25 LSB | not run | 0.097 | not run | 0.102 | not run | 0.104 |
-| largest and smallest trim step, trim_step_max_lsb and trim_step_min_lsb | 0.3 and 0.2 LSB | not run | 0.262, 0.247 | not run | 0.262, 0.247 | not run | 0.262, 0.247 |
+| function, track_lsb | 1.0 LSB | 0.232 | 0.338 | 0.092 | 0.190 | 0.245 | 0.326 |
+| noise, noise_uv | 40 uV | 13.2 | 13.2 | 11.8 | 11.8 | 15.0 | 15.0 |
+| phase margin, pm_deg | 55 deg | 80.6 | 80.6 | 82.4 | 82.4 | 77.6 | 77.6 |
+| wake, wake_us | 20 us | 1.53 | 1.63 | 1.97 | 2.07 | 1.11 | 1.20 |
+| startup, start_us | 10 us | 0.26 | 0.31 | 0.33 | 0.36 | 0.24 | 0.31 |
+| power-down current, ipd_ua | 1 uA |  |  |  |  | 0.019 | 0.013 |
+| supply plus reference, iq_ua | 400 uA | 181.7 | 181.7 |  |  |  |  |
+| wake overshoot, overshoot_mv | 6 mV | 1.78 | 1.39 | 1.61 | 1.21 | 1.89 | 1.48 |
+| settling 256 to 768 and back, settle_us | 2 us | 0.53 | 0.53 | 0.72 | 0.72 | 0.36 | 0.37 |
+| step overshoot, step_overshoot_mv | 6 mV | 0.026 | 0.028 | 0.017 | 0.019 | 0.332 | 0.065 |
+| carry glitch, glitch_nvs (pending) | 1 nV s | 0.97 | 1.16 | 0.87 | 1.08 | 0.98 | 1.17 |
+| supply rejection at 100 kHz, psrr_100k_db | 40 dB or more | 59.9 | 62.6 | 62.0 | 64.4 | 56.4 | 59.1 |
+| supply rejection at 1 MHz, psrr_1m_db (stretch) | 30 dB or more | 56.9 | 57.4 | 52.9 | 53.1 | 59.8 | 65.6 |
+| model against transistors, error_lsb | 0.25 LSB | not run | 0.097 | not run | 0.102 | not run | 0.130 |
+| largest trim step, trim_step_max_lsb | 0.3 LSB | not run | 0.262 | not run | 0.262 | not run | 0.262 |
+| smallest trim step, trim_step_min_lsb | 0.2 LSB | not run | 0.247 | not run | 0.247 | not run | 0.247 |
+| INL, DNL, smallest step on 16 mismatch samples | 1.0, 0.75, 0 LSB | not run | 0.309, 0.464, 0.536 | | | | |
 
-The drawn core alone meets core_inl in `signoff run signoff/thistle_core.toml`, with INL at the ladder node of 0.047, 0.044 and 0.039 LSB at tt, ss_cold and ff_hot on the extraction. That run also shows zero DRC errors and an LVS match.
+Each drawn block also meets its own row on its extraction alone, with zero DRC errors and an LVS match.
 
-Before calibration the 16 samples reach 0.908 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt and the offset 0.007 mV, both printed and not held. On the samples the buffer's offset reaches 0.74 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
+| Configuration | Row | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|
+| signoff/thistle_core.toml | core_inl, INL at the ladder node | 0.047 LSB | 0.044 LSB | 0.039 LSB | 251,540 um2 |
+| signoff/thistle_buffer.toml | buffer_pm | 80.5 deg | 82.3 deg | 77.5 deg | 9,816 um2 |
+| signoff/thistle_bias.toml | bias_startup | 0.31 us | 0.36 us | 0.31 us | 6,149 um2 |
 
-At tt the phase margin is the worst of codes 8 (88.8 deg), 512 (71.5 deg) and 1015 (71.9 deg) on the extraction. The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code.
+Before calibration the 16 samples reach 0.921 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. On sample 3 the calibration leaves DNL at 0.464 LSB where words 16 give 0.337 LSB, since each bit's word is chosen alone. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt, of which -1.5625% comes by construction (doc/datasheet.md gives its reason and spread). On the samples the buffer's offset reaches 1.33 mV, where the larger input pair of the first design reached 0.74 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
 
-The crossings of process, supply, temperature and passives outside the CI corners are in doc/crossings.md, made by `make crossings`. Every row holds there. At ss, 3.0 V and 125 C the bit switches reach 37.8 ohm, and row inl_ss_hot keeps that case in CI (0.113 LSB on the extraction).
+At tt the phase margin is the worst of codes 8 (89.9 deg), 512 (80.6 deg) and 1015 (80.8 deg) on the extraction. The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code.
+
+The wake bench also prints how far out rises before vdd reaches 3.0 V on a supply ramp, which no row holds. At code 64 on the 10 us ramp it reaches 402, 494 and 270 mV above its final value at tt, ss_cold and ff_hot, near vdd = 1.9 V, as the bias turns on. The step bench prints the full-scale settling (2.98, 2.90 and 3.47 us on 8 to 1015 and back) and the carry's peak (11.3, 9.1 and 13.0 mV), and the psrr bench the lowest rejection up to 10 MHz (39.2, 38.2 and 40.6 dB) and code 64 at 100 kHz (64.5, 67.5 and 60.5 dB).
+
+Against the first design, some figures moved with the repairs. The 60 uA output stage and the smaller input pair raised INL at ff_hot from 0.106 to 0.173 LSB and noise at tt from 12.1 to 13.2 uV, and the supply current from 160.4 to 181.7 uA. Holding the output gate high in power-down lets code 8 take about 10 us to settle after pd release, where the output stage has least gain, so the function bench, which reads code 8 10 us after release, moved from 0.063 to 0.338 LSB at tt.
+
+The crossings of process, supply, temperature and passives outside the CI corners are in doc/crossings.md, made by `make crossings` on the schematic after the repairs. Two cases are not met there and stand in signoff/pending. Row function reads 1.095 LSB at ff, 3.6 V, 125 C with worst-case passives, since code 8 has not settled 10 us after pd release (doc/failures/code8-settling-after-release.md). The wake bench's slow ramp at code 512 stops with a time step too small at ff, 3.6 V, -40 C, which leaves the wake row without a figure there (doc/failures/wake-ramp-convergence.md). At ss, 3.0 V and 125 C the bit switches reach 37.8 ohm, and row inl_ss_hot keeps that case in CI (0.180 LSB on the extraction).
 
 Rows and parts still open are listed with their reasons in signoff/pending.
 
@@ -77,20 +94,20 @@ The model bench (scripts/model_bench.tcl) fits the model at each corner from blo
 
 It then runs the compiled model in ngspice and compares it with the transistors at every code from 8 to 1015, once with words 16 and once with words 12, 20, 10 and 22 on bits 6 to 9, which lean on every fitted step. The transistor side is the core and the buffer swept apart and combined through the buffer's transfer, checked against the whole circuit at eight codes. The bench also calibrates the fitted model with the project's procedure and prints its INL and DNL.
 
-| Figure of bench model in `signoff run signoff/thistle.toml`, extracted core | tt | ss_cold | ff_hot |
+| Figure of bench model in `signoff run signoff/thistle.toml`, extracted blocks | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| error_lsb, the worse of the two word sets | 0.097 | 0.102 | 0.104 |
-| error with words 16 | 0.023 | 0.030 | 0.057 |
+| error_lsb, the worse of the two word sets | 0.097 | 0.102 | 0.130 |
+| error with words 16 | 0.049 | 0.036 | 0.130 |
 | trim steps of bits 6, 7, 8 and 9 (LSB) | 0.262, 0.254, 0.249, 0.247 | 0.262, 0.254, 0.249, 0.247 | 0.262, 0.253, 0.249, 0.247 |
-| offset (mV) | -0.015 | -0.017 | -0.040 |
-| pole, the loop's unity-gain frequency (kHz) | 2249 | 1919 | 2606 |
-| white noise (nV/sqrt(Hz)) and flicker corner (kHz) | 32.5, 3.83 | 29.6, 3.44 | 36.2, 4.23 |
-| noise 10 Hz to 100 kHz, transistors and compiled model (uV) | 12.09, 11.95 | 10.89, 10.76 | 13.66, 13.48 |
+| offset (mV) | -0.020 | -0.020 | -0.052 |
+| pole, the loop's unity-gain frequency (kHz) | 2169 | 1843 | 2522 |
+| white noise (nV/sqrt(Hz)) and flicker corner (kHz) | 32.9, 5.89 | 30.0, 5.29 | 36.6, 6.62 |
+| noise 10 Hz to 100 kHz, transistors and compiled model (uV) | 13.17, 12.93 | 11.81, 11.59 | 14.99, 14.70 |
 | model INL and DNL after its own calibration (LSB) | 0.033, 0.047 | 0.037, 0.061 | 0.025, 0.024 |
 
 `make study` runs the model's equations over 500 resistor draws at the kit's rppd matching, with 0 to 4 trimmed MSBs and calibration ladders of 2 to 6 bits, beside the plan's yield bound and the paper's mean-INL formula adapted to an attenuated trim (doc/study.md). At the built four MSBs and 5 bits the mean INL after calibration is 0.135 LSB and the worst 0.241 LSB, and every draw meets the INL and DNL rows. Bit 9's error against the untrimmed bits' scale has a sigma of 0.90 LSB, where the plan estimated 0.5 LSB, so its span of about 4 LSB each way covers 4.4 sigma and the yield bound is 99.998%.
 
-The model's largest departure comes with the words away from 16, 0.097 to 0.104 LSB against 0.023 to 0.057 LSB with words 16. A deliberate slip in tests/faults/attenuator8_short.patch draws and netlists bit 8's attenuator at 11R in place of 27R. The fitted step of bit 8 then reads 0.504 LSB at tt (`signoff sim` of bench model on a patched copy), and row trim_step_max fails, which `signoff run` checks as fault attenuator8_short with the model bench at tt. The other planted faults are a dead bias start-up (tests/faults/dead_bias.patch), drawn and netlisted alike so that LVS still matches, which the startup bench refuses, and a layout slip in the core (tests/faults/layout_leg_half.patch), which LVS catches.
+At tt and ss_cold the model's largest departure comes with the words away from 16, at code 832. At ff_hot it comes at code 8 with either word set, where the buffer's output stage works at 9 mV and its error is not the model's offset and pole. A deliberate slip in tests/faults/attenuator8_short.patch draws and netlists bit 8's attenuator at 11R in place of 27R. The fitted step of bit 8 then reads 0.504 LSB at tt (`signoff sim` of bench model on a patched copy), and row trim_step_max fails, which `signoff run` checks as fault attenuator8_short. The other planted faults are a dead bias start-up (tests/faults/dead_bias.patch), drawn and netlisted alike so that LVS still matches, which the startup bench refuses, and a layout slip in the core (tests/faults/layout_leg_half.patch), which LVS catches.
 
 ## Layout
 
@@ -100,7 +117,7 @@ thistle_core is drawn by layout/thistle_core.tcl, a Magic script that places the
 
 The script also reports every route's resistance from its drawn length, width and vias (build/layout/thistle_core_routes.txt). The shared vref and vss routes are 0.26 and 0.46 ohm, each branch about 8.9 ohm and each leg route about 20.8 ohm, equal within 0.06 ohm in every group. Extraction keeps capacitance only, so the benches put the two shared routes in series with the core's pins, and `make routes` fails when a shared route exceeds 1 ohm or two routes of a group differ by more than 0.5 ohm. The equal branch and leg routes add to every leg alike and are not simulated. A nodal solution of the ladder with 37 ohm on every leg (scripts/ladder_lengths.tcl with its leg route raised) moves no bit by more than 0.06 LSB.
 
-thistle_buffer is drawn by layout/thistle_buffer.tcl, which reads every transistor's size from the schematic. The input pair is one diffusion of interleaved fingers with a dummy at each end, in an n-well of its own on the filtered net well with an n+ ring. The NMOS mirror and its cascodes are interleaved the same way with dummies. The Miller and well-filter capacitors are the kit's cmim PCells and lie over the circuit, and the well resistor is an rhigh PCell of eight stripes. The block is 131.4 x 74.7 um.
+thistle_buffer is drawn by layout/thistle_buffer.tcl, which reads every transistor's size from the schematic. The three layout scripts share their drawing procedures in layout/drawing.tcl. The input pair is one diffusion of interleaved fingers with a dummy at each end, in an n-well of its own on the filtered net well with an n+ ring. The NMOS mirror and its cascodes are interleaved the same way with dummies. The Miller and well-filter capacitors are the kit's cmim PCells and lie over the circuit, and the well resistor is an rhigh PCell of eight stripes. The block is 131.4 x 74.7 um.
 
 ![thistle_buffer layout](doc/thistle_buffer_layout.png)
 

@@ -96,36 +96,74 @@ model/thistle_dac.va has the pins of thistle_dac and gives out as the offset plu
 | pole | output pole, Hz | 1 MHz |
 | white, flicker | output noise, white + flicker / f in V^2/Hz | 1e-15, 1e-13 |
 
-The model bench fits every parameter at each corner and writes its card into model.sp of its run folder. At tt the fitted pole is 2.25 MHz, the white noise 32.5 nV/sqrt(Hz) and the flicker corner 3.8 kHz. The model draws no supply or reference current and has no bias start-up.
+The model bench fits every parameter at each corner and writes its card into model.sp of its run folder. At tt the fitted pole is 2.17 MHz, the white noise 32.9 nV/sqrt(Hz) and the flicker corner 5.9 kHz. The model draws no supply or reference current and has no bias start-up.
 
 ## Results
 
-Every figure comes from ngspice with the kit's models. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The schematic figures come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, with BENCH the row's bench, where every block is a schematic. The extracted figures come from `signoff run signoff/thistle.toml`, where thistle_core is its Magic extraction with parallel fingers merged and the buffer and bias are schematics with estimated wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
+Every figure comes from ngspice with the kit's models. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The schematic figures come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, with BENCH the row's bench, where every block is a schematic without wire loads. The extracted figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
 
 | Row | Bench | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|---|
-| INL after calibration, inl_lsb | linearity | at most 1.0 LSB | 0.063, 0.056, 0.106 | 0.063, 0.056, 0.106 | 0.033, 0.037, 0.025 |
+| INL after calibration, inl_lsb | linearity | at most 1.0 LSB | 0.093, 0.073, 0.173 | 0.093, 0.073, 0.173 | 0.033, 0.037, 0.025 |
 | DNL after calibration, dnl_lsb | linearity | at most 0.75 LSB | 0.052, 0.066, 0.034 | 0.052, 0.066, 0.034 | 0.047, 0.061, 0.024 |
 | smallest step, step_min_lsb | linearity | 0 LSB or more | 0.972, 0.973, 0.967 | 0.972, 0.973, 0.967 | - |
-| INL, DNL and smallest step on 16 mismatch samples at tt | linearity | 1.0, 0.75, 0 LSB | not run | 0.229, 0.299, 0.701 | - |
-| function, track_lsb | function | at most 1.0 LSB | 0.063, 0.052, 0.107 | 0.063, 0.052, 0.107 | - |
-| noise, noise_uv | noise | at most 40 uV | 12.1, 10.9, 13.7 | 12.1, 10.9, 13.7 | 11.9, 10.8, 13.5 |
-| phase margin, pm_deg | loop | at least 55 deg | 71.5, 74.1, 67.4 | 71.6, 74.2, 67.5 | - |
-| wake, wake_us | wake | at most 20 us | 0.98, 1.16, 0.85 | 0.98, 1.16, 0.85 | - |
-| startup, start_us | startup | at most 10 us | 0.56, 0.55, 0.51 | 0.56, 0.55, 0.51 | - |
-| power-down current at ff_hot, ipd_ua | pdcurrent | at most 1 uA | 0.020 | 0.016 | - |
-| supply plus reference at tt, iq_ua | current | at most 400 uA | 160.4 | 160.4 | - |
-| model against transistors, error_lsb | model | at most 0.25 LSB | not run | 0.097, 0.102, 0.104 | - |
+| function, track_lsb | function | at most 1.0 LSB | 0.232, 0.092, 0.245 | 0.338, 0.190, 0.326 | - |
+| noise, noise_uv | noise | at most 40 uV | 13.2, 11.8, 15.0 | 13.2, 11.8, 15.0 | 12.9, 11.6, 14.7 |
+| phase margin, pm_deg | loop | at least 55 deg | 80.6, 82.4, 77.6 | 80.6, 82.4, 77.6 | - |
+| wake, wake_us | wake | at most 20 us | 1.53, 1.97, 1.11 | 1.63, 2.07, 1.20 | - |
+| startup, start_us | startup | at most 10 us | 0.26, 0.33, 0.24 | 0.31, 0.36, 0.31 | - |
+| wake overshoot, overshoot_mv | wake | at most 6 mV | 1.78, 1.61, 1.89 | 1.39, 1.21, 1.48 | - |
+| settling, settle_us | step | at most 2 us | 0.53, 0.72, 0.36 | 0.53, 0.72, 0.37 | - |
+| step overshoot, step_overshoot_mv | step | at most 6 mV | 0.026, 0.017, 0.332 | 0.028, 0.019, 0.065 | - |
+| carry glitch, glitch_nvs, pending | step | at most 1 nV s | 0.97, 0.87, 0.98 | 1.16, 1.08, 1.17 | - |
+| supply rejection at 100 kHz, psrr_100k_db | psrr | at least 40 dB | 59.9, 62.0, 56.4 | 62.6, 64.4, 59.1 | - |
+| supply rejection at 1 MHz, psrr_1m_db, stretch | psrr | at least 30 dB | 56.9, 52.9, 59.8 | 57.4, 53.1, 65.6 | - |
+| model against transistors, error_lsb | model | at most 0.25 LSB | not run | 0.097, 0.102, 0.130 | - |
 | largest trim step, trim_step_max_lsb | model | at most 0.3 LSB | not run | 0.262, 0.262, 0.262 | - |
 | smallest trim step, trim_step_min_lsb | model | at least 0.2 LSB | not run | 0.247, 0.247, 0.247 | - |
+| power-down current at ff_hot, ipd_ua | pdcurrent | at most 1 uA | 0.019 | 0.013 | - |
+| supply plus reference at tt, iq_ua | current | at most 400 uA | 181.7 | 181.7 | - |
+| INL, DNL and smallest step on 16 mismatch samples at tt | linearity | 1.0, 0.75, 0 LSB | not run | 0.309, 0.464, 0.536 | - |
 
-The model column comes from the model bench in `signoff run signoff/thistle.toml`, which fits model/thistle_dac.va to the extracted core with the buffer and bias schematics at each corner and runs the compiled model. Its INL and DNL follow the model's own calibration at the corner, where the transistor figures hold words found at 3.3 V and 27 C. Its noise is the compiled model's .noise over the same band. The model has no bias start-up, supply current or loop of its own, so those rows have no model figure. The model row and the trim step rows judge the fit and are shown in the extracted column, where CI runs them. The trim steps of bits 6 to 9 are 0.262, 0.254, 0.249 and 0.247 LSB at tt and move by under 0.001 LSB over the corners.
+The model column comes from the model bench in `signoff run signoff/thistle.toml`, which fits model/thistle_dac.va to the three extracted blocks at each corner and runs the compiled model. Its INL and DNL follow the model's own calibration at the corner, where the transistor figures hold words found at 3.3 V and 27 C. Its noise is the compiled model's .noise over the same band. The model has no bias start-up, supply current or loop of its own, so those rows have no model figure. The model row and the trim step rows judge the fit and are shown in the extracted column, where CI runs them. The trim steps of bits 6 to 9 are 0.262, 0.254, 0.249 and 0.247 LSB at tt and move by under 0.001 LSB over the corners.
 
-The drawn core alone meets core_inl in `signoff run signoff/thistle_core.toml`, with INL at the ladder node of 0.047, 0.044 and 0.039 LSB at tt, ss_cold and ff_hot on the extraction. At the crossing of ss, 3.0 V and 125 C, row inl_ss_hot of `signoff run signoff/thistle.toml` gives 0.113 LSB on the extraction.
+Row glitch is not met yet. On the carry from 512 to 511 the core's bit drivers connect bits 0 to 8 to vref before bit 9 lets go, and the ladder node's jump reaches out with a peak of 11.3, 9.1 and 13.0 mV on the extraction. The drivers are redrawn with break-before-make timing when the core is redrawn.
 
-Before calibration the 16 samples of `signoff run signoff/thistle.toml` reach 0.908 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16.
+Each drawn block meets its own row on its extraction alone, with zero DRC errors and an LVS match.
 
-Gain error and offset are untrimmed, printed and not held to a limit. The linearity bench prints them as gain_error_pct and offset_mv, and at tt in `signoff run signoff/thistle.toml` the gain error is -1.60% and the offset 0.007 mV. On the 16 samples of that run the buffer's offset reaches 0.74 mV.
+| Configuration | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| signoff/thistle_core.toml | core_inl, INL at the ladder node | at most 1.0 LSB | 0.047 | 0.044 | 0.039 | 251,540 um2 |
+| signoff/thistle_buffer.toml | buffer_pm | at least 55 deg | 80.5 | 82.3 | 77.5 | 9,816 um2 |
+| signoff/thistle_bias.toml | bias_startup | at most 10 us | 0.31 | 0.36 | 0.31 | 6,149 um2 |
+
+Before calibration the 16 samples of `signoff run signoff/thistle.toml` reach 0.921 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16.
+
+These printed figures of the same run are held by no row.
+
+| Figure | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| out above its final value before vdd reaches 3.0 V, powerup_excursion_mv | wake | 402 mV at 1.88 V | 494 mV at 1.85 V | 270 mV at 1.89 V |
+| settling 8 to 1015 and back to 0.5 LSB, settle_fs_us | step | 2.98 us | 2.90 us | 3.47 us |
+| carry peak, glitch_peak_mv | step | 11.3 mV | 9.1 mV | 13.0 mV |
+| lowest rejection up to 10 MHz, codes 512 and 1015, psrr_min_db | psrr | 39.2 dB | 38.2 dB | 40.6 dB |
+| rejection at 100 kHz at code 64, psrr_100k_code64_db | psrr | 64.5 dB | 67.5 dB | 60.5 dB |
+
+## Gain error and offset
+
+Gain error and offset are untrimmed, printed and not held to a limit. The linearity bench prints them as gain_error_pct and offset_mv.
+
+The gain error has a nominal part fixed by the calibration technique. At word 16 a trimmed leg whose attenuator and calibration ladder add up to Rx = kR is a source of (1 + 1/2k)/(1 + 1/k) of its switch voltage, and the four trimmed legs, sized for a quarter-LSB step, each lose exactly 1/256 of full scale. The macro therefore sits at -1.5625% plus its mismatch. The integrator absorbs the nominal part in the loop's feedback divider.
+
+| Run of `signoff run signoff/thistle.toml`, extracted blocks | gain_error_pct | offset_mv |
+|---|---|---|
+| tt | -1.602 | 0.039 |
+| ss_cold | -1.599 | 0.020 |
+| ff_hot | -1.612 | 0.104 |
+| ss, 3.0 V, 125 C (row inl_ss_hot) | -1.615 | 0.116 |
+| 16 mismatch samples at tt | -1.832 to -1.295 | -1.027 to 1.335 |
+
+The spread of the gain error over the samples comes from resistor mismatch, since the calibration sets each trimmed bit against the untrimmed bits and not against vref. The offset's spread is the buffer's.
 
 ## Plots
 
@@ -151,6 +189,22 @@ The wake bench's release of pd at code 1023, with out and the bias current.
 
 The buffer's loop gain and phase into 10 pF at codes 8, 512 and 1015 from the loop bench.
 
+![Code steps](plots/step.png)
+
+The step bench's 256 to 768 and 8 to 1015 steps and back, and out less its final value after each edge of the major carry.
+
+![Supply rejection](plots/psrr.png)
+
+The rejection from vdd to out at code 512 from the psrr bench. The input well's filter sets the plateau near 63 dB from 10 kHz to 300 kHz.
+
 ![thistle_core layout](thistle_core_layout.png)
 
 The drawn thistle_core, with the unit array in one row, the calibration ladders and attenuators at its sides and the bit switches and drivers below it.
+
+![thistle_buffer layout](thistle_buffer_layout.png)
+
+The drawn thistle_buffer, with the well-filter and Miller capacitors over the circuit.
+
+![thistle_bias layout](thistle_bias_layout.png)
+
+The drawn thistle_bias, with the 1:8 pair as a 3 x 3 array inside its ring.
