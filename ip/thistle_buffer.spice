@@ -13,7 +13,7 @@ Xcascn cascode cascode vss vss sg13_hv_nmos w=4.5u l=5u ; narrow diode, leaves a
 
 * INPUT STAGE
 Xtail tail pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; two units as one device, 10 uA, 0.5 V of Vds left at 1.19 V input and 3.0 V
-Xinn mirror fb tail well sg13_hv_pmos w=60u l=3u ng=6 ; small gate, so the Vsg step between slewing and balance kicks little charge into the ladder, body effect from the well keeps 0.6 V of Vds at 9 mV input
+Xinn mirror fb tail well sg13_hv_pmos w=60u l=3u ng=6 ; small gate, so the Vsg step between slewing and balance kicks little charge into the ladder, body effect from the well lifts the tail for headroom at 9 mV input
 Xinp first inp tail well sg13_hv_pmos w=60u l=3u ng=6 ; matched to Xinn
 Xmirrord mirrorlow mirror vss vss sg13_hv_nmos w=24u l=8u ; long L keeps flicker low, W/L 3 keeps Vdsat near 0.2 V
 Xmirrorf firstlow mirror vss vss sg13_hv_nmos w=24u l=8u  ; matched to Xmirrord
@@ -26,7 +26,7 @@ Xdrive out first vss vss sg13_hv_nmos w=200u l=0.6u ng=10 ; W/L 333 keeps 60 uA 
 
 * COMPENSATION
 Xzero first comp vss rppd w=1u l=19.2u               ; about 5 kOhm, well above 1/gm of Xdrive, zero moves into the left half-plane
-Xmiller comp out cap_cmim w=52u l=52u                ; about 4 pF, sets 2.3 MHz unity gain with Xinp
+Xmiller comp out cap_cmim w=52u l=52u                ; about 4 pF, sets about 2.2 MHz unity gain with Xinp
 
 * INPUT WELL
 * The pair's well is fed from vdd through a low-pass filter. Its gate-to-well

@@ -37,9 +37,9 @@ Word 16 (10000) is the nominal trim of every bit. Inside thistle_dac the drawn c
 
 No resistive load on out was simulated. Codes 0 to 7 and 1016 to 1023 are valid inputs, but linearity is neither specified nor checked there.
 
-With pd high every bit and trim switch goes to vss, which opens the reference path at every vref-side gate, the buffer and bias turn off and out is pulled to vss. The buffer's output gate is then held high, so that at release the output stage holds out low and the Miller loop slews it up without overshoot. After pd falls, out settles to within 0.5 LSB at code 1023 in the time the wake row gives below. At code 8, where the output stage works at 9 mV, the output takes about 10 us to settle after release.
+With pd high every bit and trim switch goes to vss, which opens the reference path at every vref-side gate, the buffer and bias turn off and out is pulled to vss. The buffer's output gate is then held high, so that at release the output stage holds out low and the Miller loop slews it up without overshoot. After pd falls, out settles to within 0.5 LSB at code 1023 in the time the wake row gives below. At code 8, where the output stage works at 9 mV, the output takes about 10 us to settle after release, and the function bench, which reads code 8 10 us after release, is 0.19 to 0.34 LSB off the line there at the CI corners.
 
-pd is meant to stay low as a fuse pin, so the macro usually wakes as its supply ramps. From the moment vdd reaches 3.0 V out stays within the wake_overshoot figure of its final value. Below 3.0 V it is not held. As the bias turns on near vdd = 1.8 V on a 10 us ramp at code 64, out rises to the powerup_excursion figure of the wake bench above its final value, about 0.4 V, and then falls back. A regulator enabled before vdd reaches 3.0 V would follow that excursion, so the regulator should be enabled once vdd is in range.
+pd is meant to stay low as a fuse pin, so the macro usually wakes as its supply ramps. From the moment vdd reaches 3.0 V out stays within the wake_overshoot figure of its final value. Below 3.0 V it is not held. As the bias turns on near vdd = 1.9 V on a 10 us ramp at code 64, out rises to the powerup_excursion figure of the wake bench above its final value, about 0.4 V, and then falls back. A regulator enabled before vdd reaches 3.0 V would follow that excursion, so the regulator should be enabled once vdd is in range.
 
 The kit rates hv gates at 3.3 V, for gate lengths of 0.6 um and more. Every device whose gate can see the full supply is drawn at that length or longer, so at the top of the supply range these gates run about 10% above their rating.
 

@@ -8,7 +8,7 @@ The function bench releases pd at 30 us and reads code 8 from 39 to 40 us. In po
 
 ## Attempts
 
-- A second NMOS follower under the first, so that first waits at about 1.6 V in place of 2.6 V. Function at the crossing read 1.118 LSB, since the slow part is the last approach and not the start.
-- A faster well filter, 125 kOhm in place of 500 kOhm, to rule out the well's recovery. Function read 1.392 LSB at the crossing and 0.354 LSB at tt, and psrr_100k fell to 51.8 dB at tt.
+- A second NMOS follower under the first, so that first waits at about 1.6 V in place of 2.6 V. Its first cut left the node between the followers floating in operation, charged from power-down, so the lower follower stayed on and pulled first up, and function withheld its figure with the span 9% short at tt. With that node emptied by a switch on pdb, function at the crossing read 1.118 LSB (`signoff sim crossings/thistle_crossings.toml function --corner ff_hot_wcs`), since the slow part is the last approach and not the start.
+- A faster well filter, 125 kOhm in place of 500 kOhm, to rule out the well's recovery. Function read 1.392 LSB at the crossing and 0.354 LSB at tt, and psrr_100k fell to 51.8 dB at tt (`signoff sim` with `--schematic`).
 
 Both were taken back. The case stands in signoff/pending. The candidate fix is to hold first in power-down near Xdrive's operating point, with a small diode-connected copy of Xdrive fed by a trickle of about 0.1 uA that is switched out in operation, so that code 8 starts from nearly its final state.

@@ -8,4 +8,4 @@ The ladder node itself sagged 12.6 mV below its final value for about 200 ns whi
 
 ## Fix
 
-The pair is now 60u x 3u in six fingers, 180 um2 in place of 400 um2. The undershoot at ff_hot fell to 0.36 mV. Other sizes tried in the same deck gave 6.0 mV at 100u x 2u, 3.6 mV at 80u x 2u and 1.1 mV at 60u x 2u. The smaller gate raises flicker noise, and noise at tt moved from 12.1 to 13.2 uV. The lower input capacitance also raised the phase margin at tt from 74 to 81 degrees.
+The pair is now 60u x 3u in six fingers, 180 um2 in place of 400 um2. The undershoot at ff_hot fell to 0.36 mV in `signoff sim signoff/thistle.toml step` with the buffer and bias as schematics, and step_overshoot reads 0.065 mV at ff_hot in `signoff run signoff/thistle.toml` with the three blocks extracted. Other sizes tried in a copy of the ff_hot step deck gave 6.0 mV at 100u x 2u, 3.6 mV at 80u x 2u and 1.1 mV at 60u x 2u. The smaller gate raises flicker noise, and noise at tt moved from 12.1 to 13.2 uV. The lower input capacitance also raised the phase margin at tt from 74 to 81 degrees.

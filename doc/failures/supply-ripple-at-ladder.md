@@ -12,4 +12,4 @@ The pair now sits in a well of its own, fed from vdd through about 500 kOhm of r
 
 A first filter of 1 MOhm and 4 pF gave the same pole, but the pair's wake at pd release pulled the well 0.42 V down, and its recovery with a time constant near 6 us moved the ladder node through the gate-to-well capacitance. Twice the capacitance halves that dip.
 
-The psrr bench (`signoff sim signoff/thistle.toml psrr`, schematic buffer and bias, extracted core) gives 59.9, 62.0 and 56.4 dB at 100 kHz and 55.9, 52.1 and 58.9 dB at 1 MHz at tt, ss_cold and ff_hot, with the pair of the note on the step undershoot. The lowest rejection up to 10 MHz, near 38 dB around 4 MHz, comes from a path that the well does not carry.
+The psrr bench in `signoff run signoff/thistle.toml`, with the three blocks extracted and the pair of the note on the step undershoot, gives 62.6, 64.4 and 59.1 dB at 100 kHz and 57.4, 53.1 and 65.6 dB at 1 MHz at tt, ss_cold and ff_hot. The lowest rejection up to 10 MHz, 38.2 to 40.6 dB near 4 MHz, comes from a path that the well does not carry.

@@ -16,4 +16,4 @@ Two things added up, found with the wake bench's nodes plotted at tt.
 - In power-down an NMOS follower on pd now holds first at about 2.6 V, so Xdrive holds out low and at release the Miller loop slews out up with Xdrive on throughout. A first try pulled first to vdd with a PMOS and drew 78 uA at ff_hot through Xinp, the tail, Xinn and the mirror gate's pull-down, so that pull-down is gone and the mirror gates rise with the pair in power-down. With first at vdd the tail also fell from vdd at release, and its coupling into the filtered input well (see the note on supply ripple) left out drifting 0.6 mV over 20 us at code 64. The follower's lower level and a larger well capacitor cut that to 0.2 mV.
 - The larger output current lowers the loop gain at code 8, where Xdrive works at 9 mV, and INL at tt moved from 0.063 to 0.077 LSB in the linearity bench at tt on the schematic buffer.
 
-The wake bench (`signoff sim signoff/thistle.toml wake`, schematic buffer and bias, extracted core) now gives overshoot_mv of 1.79, 1.62 and 1.90 mV at tt, ss_cold and ff_hot, worst on the 10 us supply ramp.
+The wake bench in `signoff run signoff/thistle.toml`, with the three blocks extracted, now gives overshoot_mv of 1.39, 1.21 and 1.48 mV at tt, ss_cold and ff_hot, worst on the 10 us supply ramp. The steps above were taken one at a time with `signoff sim signoff/thistle.toml wake`, on the extracted core with the buffer and bias as schematics.
