@@ -1,4 +1,133 @@
-source [file join [file dirname [file normalize [info script]]] nodal.tcl]
+# KIT RESISTOR
+# rppd as ngspice sees it: body over w + 0.012 um (weff and the model's xw),
+# 35 ohm*um per head, and bends adding 2/kappa*weff + ps of length each.
+
+namespace eval rppd {
+    variable sheet 260.0
+    variable head 35.0
+    variable kappa 1.85
+    variable ps 0.18
+}
+
+proc rppd::effective_length {w l bends} {
+    variable kappa
+    variable ps
+    expr {($bends + 1) * $l + (2.0 / $kappa * ($w + 0.006) + $ps) * $bends}
+}
+
+proc rppd::resistance {w l {bends 0} {sheet ""}} {
+    variable head
+    if {$sheet eq ""} {set sheet $rppd::sheet}
+    expr {$sheet * [effective_length $w $l $bends] / ($w + 0.012) + 2.0 * $head / $w}
+}
+
+# Segment length for a wanted resistance, rounded to the 5 nm grid.
+proc rppd::length {w ohms {bends 0}} {
+    variable sheet
+    variable head
+    variable kappa
+    variable ps
+    set body [expr {($ohms - 2.0 * $head / $w) * ($w + 0.012) / $sheet}]
+    set l [expr {($body - (2.0 / $kappa * ($w + 0.006) + $ps) * $bends) / ($bends + 1)}]
+    expr {round($l / 0.005) * 0.005}
+}
+
+# LINEAR SOLVE
+# Dense Gaussian elimination with partial pivoting, enough for the 100-node array.
+
+proc solve {matrix rhs} {
+    set n [llength $rhs]
+    for {set i 0} {$i < $n} {incr i} {
+        set pivot $i
+        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $matrix $r $i]) > abs([lindex $matrix $pivot $i])} {set pivot $r}
+        }
+        if {abs([lindex $matrix $pivot $i]) < 1e-30} {error "singular network at row $i"}
+        if {$pivot != $i} {
+            set row [lindex $matrix $i]
+            lset matrix $i [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $rhs $i]
+            lset rhs $i [lindex $rhs $pivot]
+            lset rhs $pivot $value
+        }
+        set top [lindex $matrix $i]
+        set diagonal [lindex $top $i]
+        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
+            set factor [expr {[lindex $matrix $r $i] / $diagonal}]
+            if {$factor == 0.0} continue
+            set row [lindex $matrix $r]
+            for {set c $i} {$c < $n} {incr c} {
+                lset row $c [expr {[lindex $row $c] - $factor * [lindex $top $c]}]
+            }
+            lset matrix $r $row
+            lset rhs $r [expr {[lindex $rhs $r] - $factor * [lindex $rhs $i]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $rhs $i]
+        for {set c [expr {$i + 1}]} {$c < $n} {incr c} {
+            set sum [expr {$sum - [lindex $matrix $i $c] * [lindex $x $c]}]
+        }
+        lset x $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $x
+}
+
+# NETWORK
+# Elements are {a b ohms}; the nodes vref and vss are fixed, every other one is solved.
+
+namespace eval array {
+    variable elements {}
+    variable fixed {}
+}
+
+proc array::reset {} {
+    variable elements {}
+    variable fixed [dict create vss 0.0]
+}
+
+proc array::resistor {a b ohms} {
+    variable elements
+    lappend elements [list $a $b $ohms]
+}
+
+proc array::voltages {} {
+    variable elements
+    variable fixed
+    set index [dict create]
+    foreach element $elements {
+        foreach node [lrange $element 0 1] {
+            if {![dict exists $fixed $node] && ![dict exists $index $node]} {
+                dict set index $node [dict size $index]
+            }
+        }
+    }
+    set n [dict size $index]
+    set matrix [lrepeat $n [lrepeat $n 0.0]]
+    set rhs [lrepeat $n 0.0]
+    foreach element $elements {
+        lassign $element a b ohms
+        set g [expr {1.0 / $ohms}]
+        foreach {p q} [list $a $b $b $a] {
+            if {[dict exists $fixed $p]} continue
+            set i [dict get $index $p]
+            lset matrix $i $i [expr {[lindex $matrix $i $i] + $g}]
+            if {[dict exists $fixed $q]} {
+                lset rhs $i [expr {[lindex $rhs $i] + $g * [dict get $fixed $q]}]
+            } else {
+                set j [dict get $index $q]
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $g}]
+            }
+        }
+    }
+    set result $fixed
+    foreach node [dict keys $index] value [solve $matrix $rhs] {
+        dict set result $node $value
+    }
+    return $result
+}
 
 # DESIGN
 # Route figures are the schematic's estimates and switch figures are tt
