@@ -1,7 +1,7 @@
 thistle-trim supply plus reference current over every code
 
 .include $ROOT/benches/dac_pins.spice
-.include $ROOT/build/layout/thistle_core_routes.spice
+.include $ROOT/build/layout/thistle_dac_routes.spice
 
 * scripts/dc_deck.tcl supplies the models and the three blocks, the core
 * without its capacitors.
@@ -18,14 +18,12 @@ vcode codeval 0 725
 * through rlink and a drive source through rdrive, one of them 1 ohm and the
 * other 1 Tohm. The code sweeps then hold the buffer still, and its own
 * current against input level comes from a sweep of the drive.
-xcore vdd vsscore vrefcore ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+xcore vdd vss vref ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
 + trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core
-xbuffer vdd 0 inp out out pd ibias thistle_buffer
-xbias vdd 0 pd ibias thistle_bias
+xbuffer vdd vss inp out out pd ibias thistle_buffer
+xbias vdd vss pd ibias thistle_bias
 cibias ibias 0 20f
-rroutevref vref vrefcore {route_vref_ohm}
-rroutevss 0 vsscore {route_vss_ohm}
 rlink ladder inp 1
 rdrive drive inp 1e12
 vdrive drive 0 0.6

@@ -83,9 +83,14 @@ rtrim9_4 trim9_4s trim9_4 1k
 rpd pdsource pd 1k
 cpd pd 0 5p
 
-* REFERENCE AND LOAD
-* Each bench drives vrefpin from its own source vrefsource.
-rvref vrefpin vref 1 noisy=0
+* REFERENCE, ROUTES AND LOAD
+* Each bench drives vrefpin from its own source vrefsource. The macro's
+* shared vref and vss routes, from its pins to the core's star points, are
+* drawn metal that the capacitance-only extraction leaves out, so they sit
+* here at their reported resistance.
+rvref vrefpin vrefroute 1 noisy=0
+rroutevref vrefroute vref {route_vref_ohm}
+rroutevss vss 0 {route_vss_ohm}
 cload out 0 10p
 
 * BIAS MONITOR

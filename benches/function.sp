@@ -2,7 +2,7 @@ thistle-trim whole circuit from power-up through code steps
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
-.include $ROOT/build/layout/thistle_core_routes.spice
+.include $ROOT/build/layout/thistle_dac_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODES
 * Power up with pd high, release it at 30 us, then hold each code for 10 us.
@@ -13,7 +13,7 @@ vpd pdsource 0 pwl(0 0 20u {vdd} 30u {vdd} 30.01u 0)
 vcode codeval 0 pwl(0 8 40u 8 40.001u 1015 50u 1015 50.001u 512 60u 512 60.001u 511
 + 70u 511 70.001u 341 80u 341 80.001u 682 90u 682 90.001u 64 100u 64 100.001u 960 110u 960)
 
-xdut vdd 0 vref out pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+xdut vdd vss vref out pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
 + trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_dac
 

@@ -2,7 +2,7 @@ thistle-trim buffer loop gain at codes 8, 512 and 1015
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
-.include $ROOT/build/layout/thistle_core_routes.spice
+.include $ROOT/build/layout/thistle_dac_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODE
 vsupply vdd 0 {vdd}
@@ -15,15 +15,13 @@ vcode codeval 0 8
 * the buffer's out to its fb pin. The input gate's impedance stays well above
 * the output's up to the unity-gain frequency, so -v(out)/v(fb) is the loop
 * gain, and the operating point is the closed loop's own.
-xcore vdd vsscore vrefcore ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+xcore vdd vss vref ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
 + trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core
-xamp vdd 0 ladder fb out pd ibias thistle_buffer
-xbias vdd 0 pd ibias thistle_bias
+xamp vdd vss ladder fb out pd ibias thistle_buffer
+xbias vdd vss pd ibias thistle_bias
 cibias ibias 0 20f
 vinject fb out dc 0 ac 1
-rroutevref vref vrefcore {route_vref_ohm}
-rroutevss 0 vsscore {route_vss_ohm}
 
 .control
 set num_threads=1

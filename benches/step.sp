@@ -2,7 +2,7 @@ thistle-trim code steps, full-scale steps and major-carry glitch
 
 .include ../ip/thistle_dac.spice
 .include $ROOT/benches/dac_pins.spice
-.include $ROOT/build/layout/thistle_core_routes.spice
+.include $ROOT/build/layout/thistle_dac_routes.spice
 
 * SUPPLY, POWER-DOWN AND CODES
 * Each run starts from the operating point at its lower code, steps up at
@@ -12,7 +12,7 @@ vrefsource vrefpin 0 {vref}
 vpd pdsource 0 0
 vcode codeval 0 pwl(0 256 1u 256 1.001u 768 7u 768 7.001u 256 13u 256)
 
-xdut vdd 0 vref out pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+xdut vdd vss vref out pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4
 + trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_dac
 

@@ -1,23 +1,39 @@
 * SWITCH DRIVER
-* Every device here has vdd across it in one state or in power-down, so all
-* are at L = 1 um or stacked, and narrow since no edge needs to be fast.
-.subckt thistle_core_driver vdd vss in pdb on onb
-xn1 onb in stack vss sg13_hv_nmos w=2u l=1u       ; nand with pdb, so power-down sends the leg to vss
-xn2 stack pdb vss vss sg13_hv_nmos w=2u l=1u
-xp1 onb in vdd vdd sg13_hv_pmos w=2u l=1u         ; drives 0.3 pF of vss-side gate in about 50 ns
-xp2 onb pdb vdd vdd sg13_hv_pmos w=2u l=1u
-xn3 on onb vss vss sg13_hv_nmos w=2u l=1u         ; drives 0.6 pF of vref-side gate in about 50 ns
-xp3 on onb vdd vdd sg13_hv_pmos w=4u l=1u
+* Each side turns off on a strong pull-down and on through a weak pull-up,
+* so its gate falls below threshold before the other side's rises past it,
+* with no loop for a DC sweep to settle. Every device has vdd across it in
+* one state or in power-down, so all are at L = 1 um.
+.subckt thistle_core_driver vdd vss in pdb ref_on ref_onb ground_on ground_onb
+
+* ground request
+xn1 ground_request in request_stack vss sg13_hv_nmos w=1u l=1u      ; nand with pdb, so power-down sends the leg to vss
+xn2 request_stack pdb vss vss sg13_hv_nmos w=1u l=1u                ; matches xn1 in the stack
+xp1 ground_request in vdd vdd sg13_hv_pmos w=1.45u l=1u             ; sets a falling bit's delay equal to a rising bit's
+xp2 ground_request pdb vdd vdd sg13_hv_pmos w=0.5u l=1u             ; power-down only
+xn3 ref_request ground_request vss vss sg13_hv_nmos w=0.5u l=1u     ; minimum, only the next pull-up waits on its rise
+xp3 ref_request ground_request vdd vdd sg13_hv_pmos w=4u l=1u       ; raises ref_request fast, so the vss side lets go early
+
+* vref side
+xn4 ref_on ground_request vss vss sg13_hv_nmos w=6u l=1u            ; drops 0.6 pF of vref-side gate in about 1 ns
+xp4 ref_on ground_request vdd vdd sg13_hv_pmos w=1u l=1u            ; weak, the vref side makes after the vss side breaks
+xn6 ref_onb ref_on vss vss sg13_hv_nmos w=0.5u l=1u                 ; PMOS half follows, no edge waits on it
+xp6 ref_onb ref_on vdd vdd sg13_hv_pmos w=1u l=1u
+
+* vss side
+xn5 ground_on ref_request vss vss sg13_hv_nmos w=6u l=1u            ; drops 0.3 pF of vss-side gate in under 1 ns
+xp5 ground_on ref_request vdd vdd sg13_hv_pmos w=1u l=1u            ; weak, the vss side makes after the vref side breaks
+xn7 ground_onb ground_on vss vss sg13_hv_nmos w=0.5u l=1u           ; PMOS half follows, no edge waits on it
+xp7 ground_onb ground_on vdd vdd sg13_hv_pmos w=1u l=1u
 .ends thistle_core_driver
 
 * BIT SWITCH
 * The NMOS carries the leg at vref = 1.2 V; the PMOS halves of the gates take
-* over only for a reference above about 1.8 V.
-.subckt thistle_core_switch vdd vss ref ground node on onb
-xn1 ref on node vss sg13_hv_nmos w=180u l=0.6u ng=36     ; under 24 ohm at 3.0 V and -40 C with 1.8 V of drive
-xp1 ref onb node vdd sg13_hv_pmos w=10u l=0.6u ng=2
-xn2 node onb ground vss sg13_hv_nmos w=100u l=0.6u ng=20 ; within 5 ohm of the vref side at every corner
-xp2 node on ground vdd sg13_hv_pmos w=10u l=0.6u ng=2
+* over only for a reference above about 1.8 V. Each side has its own gate pair.
+.subckt thistle_core_switch vdd vss ref ground node ref_on ref_onb ground_on ground_onb
+xn1 ref ref_on node vss sg13_hv_nmos w=180u l=0.6u ng=36     ; under 24 ohm at 3.0 V and -40 C with 1.8 V of drive
+xp1 ref ref_onb node vdd sg13_hv_pmos w=10u l=0.6u ng=2
+xn2 node ground_on ground vss sg13_hv_nmos w=100u l=0.6u ng=20 ; within 5 ohm of the vref side at every corner
+xp2 node ground_onb ground vdd sg13_hv_pmos w=10u l=0.6u ng=2
 .ends thistle_core_switch
 
 * TRIM SWITCH
@@ -54,24 +70,24 @@ xswitch4 vdd vss ref s4 t4 tb4 thistle_core_trim_switch
 xdummy vdd vss ref st vss vdd thistle_core_trim_switch   ; termination switch, always to vss
 
 * 2R legs as two units each
-xrt1 st ht vss rppd w=0.5u l=188.77u
-xrt2 ht q0 vss rppd w=0.5u l=188.77u
-xrl0a s0 h0 vss rppd w=0.5u l=188.77u
-xrl0b h0 q0 vss rppd w=0.5u l=188.77u
-xrl1a s1 h1 vss rppd w=0.5u l=188.77u
-xrl1b h1 q1 vss rppd w=0.5u l=188.77u
-xrl2a s2 h2 vss rppd w=0.5u l=188.77u
-xrl2b h2 q2 vss rppd w=0.5u l=188.77u
-xrl3a s3 h3 vss rppd w=0.5u l=188.77u
-xrl3b h3 q3 vss rppd w=0.5u l=188.77u
-xrl4a s4 h4 vss rppd w=0.5u l=188.77u
-xrl4b h4 out vss rppd w=0.5u l=188.77u
+xrt1 st ht vss rppd w=0.5u l=94.02u b=1
+xrt2 ht q0 vss rppd w=0.5u l=94.02u b=1
+xrl0a s0 h0 vss rppd w=0.5u l=94.02u b=1
+xrl0b h0 q0 vss rppd w=0.5u l=94.02u b=1
+xrl1a s1 h1 vss rppd w=0.5u l=94.02u b=1
+xrl1b h1 q1 vss rppd w=0.5u l=94.02u b=1
+xrl2a s2 h2 vss rppd w=0.5u l=94.02u b=1
+xrl2b h2 q2 vss rppd w=0.5u l=94.02u b=1
+xrl3a s3 h3 vss rppd w=0.5u l=94.02u b=1
+xrl3b h3 q3 vss rppd w=0.5u l=94.02u b=1
+xrl4a s4 h4 vss rppd w=0.5u l=94.02u b=1
+xrl4b h4 out vss rppd w=0.5u l=94.02u b=1
 
 * series units
-xrs0 q0 q1 vss rppd w=0.5u l=188.77u
-xrs1 q1 q2 vss rppd w=0.5u l=188.77u
-xrs2 q2 q3 vss rppd w=0.5u l=188.77u
-xrs3 q3 out vss rppd w=0.5u l=188.77u
+xrs0 q0 q1 vss rppd w=0.5u l=94.02u b=1
+xrs1 q1 q2 vss rppd w=0.5u l=94.02u b=1
+xrs2 q2 q3 vss rppd w=0.5u l=94.02u b=1
+xrs3 q3 out vss rppd w=0.5u l=94.02u b=1
 
 .ends thistle_core_trim
 
@@ -83,31 +99,31 @@ xrs3 q3 out vss rppd w=0.5u l=188.77u
 * drivers
 xpdn pdb pd vss vss sg13_hv_nmos w=1u l=1u        ; shared pd inverter, leakage-limited
 xpdp pdb pd vdd vdd sg13_hv_pmos w=2u l=1u
-xdrive0 vdd vss code0 pdb on0 onb0 thistle_core_driver
-xdrive1 vdd vss code1 pdb on1 onb1 thistle_core_driver
-xdrive2 vdd vss code2 pdb on2 onb2 thistle_core_driver
-xdrive3 vdd vss code3 pdb on3 onb3 thistle_core_driver
-xdrive4 vdd vss code4 pdb on4 onb4 thistle_core_driver
-xdrive5 vdd vss code5 pdb on5 onb5 thistle_core_driver
-xdrive6 vdd vss code6 pdb on6 onb6 thistle_core_driver
-xdrive7 vdd vss code7 pdb on7 onb7 thistle_core_driver
-xdrive8 vdd vss code8 pdb on8 onb8 thistle_core_driver
-xdrive9 vdd vss code9 pdb on9 onb9 thistle_core_driver
+xdrive0 vdd vss code0 pdb ref_on0 ref_onb0 ground_on0 ground_onb0 thistle_core_driver
+xdrive1 vdd vss code1 pdb ref_on1 ref_onb1 ground_on1 ground_onb1 thistle_core_driver
+xdrive2 vdd vss code2 pdb ref_on2 ref_onb2 ground_on2 ground_onb2 thistle_core_driver
+xdrive3 vdd vss code3 pdb ref_on3 ref_onb3 ground_on3 ground_onb3 thistle_core_driver
+xdrive4 vdd vss code4 pdb ref_on4 ref_onb4 ground_on4 ground_onb4 thistle_core_driver
+xdrive5 vdd vss code5 pdb ref_on5 ref_onb5 ground_on5 ground_onb5 thistle_core_driver
+xdrive6 vdd vss code6 pdb ref_on6 ref_onb6 ground_on6 ground_onb6 thistle_core_driver
+xdrive7 vdd vss code7 pdb ref_on7 ref_onb7 ground_on7 ground_onb7 thistle_core_driver
+xdrive8 vdd vss code8 pdb ref_on8 ref_onb8 ground_on8 ground_onb8 thistle_core_driver
+xdrive9 vdd vss code9 pdb ref_on9 ref_onb9 ground_on9 ground_onb9 thistle_core_driver
 
 * bit switches
 * vref and the ladder's vss reach every switch on star routes. Benches put the
 * layout's shared route resistances in series with those two pins.
-xswitch0 vdd vss vref vss s0 on0 onb0 thistle_core_switch
-xswitch1 vdd vss vref vss s1 on1 onb1 thistle_core_switch
-xswitch2 vdd vss vref vss s2 on2 onb2 thistle_core_switch
-xswitch3 vdd vss vref vss s3 on3 onb3 thistle_core_switch
-xswitch4 vdd vss vref vss s4 on4 onb4 thistle_core_switch
-xswitch5 vdd vss vref vss s5 on5 onb5 thistle_core_switch
-xswitch6 vdd vss vref vss s6 on6 onb6 thistle_core_switch
-xswitch7 vdd vss vref vss s7 on7 onb7 thistle_core_switch
-xswitch8 vdd vss vref vss s8 on8 onb8 thistle_core_switch
-xswitch9 vdd vss vref vss s9 on9 onb9 thistle_core_switch
-xdummy vdd vss vref vss st vss vdd thistle_core_switch   ; termination switch, always to vss
+xswitch0 vdd vss vref vss s0 ref_on0 ref_onb0 ground_on0 ground_onb0 thistle_core_switch
+xswitch1 vdd vss vref vss s1 ref_on1 ref_onb1 ground_on1 ground_onb1 thistle_core_switch
+xswitch2 vdd vss vref vss s2 ref_on2 ref_onb2 ground_on2 ground_onb2 thistle_core_switch
+xswitch3 vdd vss vref vss s3 ref_on3 ref_onb3 ground_on3 ground_onb3 thistle_core_switch
+xswitch4 vdd vss vref vss s4 ref_on4 ref_onb4 ground_on4 ground_onb4 thistle_core_switch
+xswitch5 vdd vss vref vss s5 ref_on5 ref_onb5 ground_on5 ground_onb5 thistle_core_switch
+xswitch6 vdd vss vref vss s6 ref_on6 ref_onb6 ground_on6 ground_onb6 thistle_core_switch
+xswitch7 vdd vss vref vss s7 ref_on7 ref_onb7 ground_on7 ground_onb7 thistle_core_switch
+xswitch8 vdd vss vref vss s8 ref_on8 ref_onb8 ground_on8 ground_onb8 thistle_core_switch
+xswitch9 vdd vss vref vss s9 ref_on9 ref_onb9 ground_on9 ground_onb9 thistle_core_switch
+xdummy vdd vss vref vss st vss vdd vdd vss thistle_core_switch   ; termination switch, always to vss
 
 * MAIN LADDER
 * Every length comes from scripts/ladder_lengths.tcl (make lengths), a nodal
@@ -158,8 +174,8 @@ xtrim6 vdd vss s6 c6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 thistle_core_trim
 xtrim7 vdd vss s7 c7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 thistle_core_trim
 xtrim8 vdd vss s8 c8 trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 thistle_core_trim
 xtrim9 vdd vss s9 c9 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core_trim
-xra6 c6 m6 vss rppd w=0.5u l=141.51u                ; 3R
-xra7 c7 m7 vss rppd w=0.5u l=129.36u b=3            ; 11R
-xra8 c8 m8 vss rppd w=0.5u l=158.84u b=7            ; 27R
-xra9 c9 m9 vss rppd w=0.5u l=173.58u b=15           ; 59R
+xra6 c6 m6 vss rppd w=0.5u l=70.39u b=1             ; 3R
+xra7 c7 m7 vss rppd w=0.5u l=86u b=5                ; 11R
+xra8 c8 m8 vss rppd w=0.5u l=90.455u b=13           ; 27R
+xra9 c9 m9 vss rppd w=0.5u l=92.235u b=29           ; 59R
 .ends thistle_core

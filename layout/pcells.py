@@ -9,15 +9,18 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # RESISTOR CELLS
 # Each is the kit's own rppd PCell, so EXTBlock and the bends come out as the kit draws them.
+# Calibration units and attenuators are folded to the main unit's height, so
+# that every resistor stands in the one row of the array.
 CELLS = {
     "unit": {"w": "1u", "l": "93.145u"},
     "unit_short": {"w": "1u", "l": "90.225u"},
     "unit_top": {"w": "1u", "l": "90.97u"},
-    "calibration_unit": {"w": "0.5u", "l": "188.77u"},
-    "attenuator6": {"w": "0.5u", "l": "141.51u"},
-    "attenuator7": {"w": "0.5u", "l": "129.36u", "b": "3"},
-    "attenuator8": {"w": "0.5u", "l": "158.84u", "b": "7"},
-    "attenuator9": {"w": "0.5u", "l": "173.58u", "b": "15"},
+    "calibration_unit": {"w": "0.5u", "l": "94.02u", "b": "1"},
+    "attenuator6": {"w": "0.5u", "l": "70.39u", "b": "1"},
+    "attenuator7": {"w": "0.5u", "l": "86u", "b": "5"},
+    "attenuator8": {"w": "0.5u", "l": "90.455u", "b": "13"},
+    "attenuator9": {"w": "0.5u", "l": "92.235u", "b": "29"},
+    "ring_unit": {"w": "1u", "l": "80.5u"},
 }
 
 # Cells of every drawn block. A cell is rppd unless it names its PCell.
@@ -47,6 +50,11 @@ for name, parameters in BLOCKS[sys.argv[1]].items():
     device = layout.create_cell(pcell, "SG13_dev", parameters)
     if device is None:
         sys.exit(f"the kit has no PCell {pcell} for cell {name}")
+    # The macro reads every block's GDS into one layout, so each device cell
+    # takes its block's cell name, not the kit's shared variant name.
+    fixed = layout.cell(layout.convert_cell_to_static(device.cell_index()))
+    fixed.name = f"{name}_{pcell}"
+    layout.delete_cell(device.cell_index())
     wrapper = layout.create_cell(name)
-    wrapper.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    wrapper.insert(db.CellInstArray(fixed.cell_index(), db.Trans()))
 layout.write(sys.argv[2])

@@ -419,4 +419,5 @@ name_on m3 rtop $res_mid $rtop_head
 # OUTPUT
 select top cell
 gds write $build/thistle_bias.gds
+write_pins thistle_bias
 quit -noprompt

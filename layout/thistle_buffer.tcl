@@ -509,4 +509,5 @@ label_on m2 ibias 111.5 $ibias_y
 # OUTPUT
 select top cell
 gds write $build/thistle_buffer.gds
+write_pins thistle_buffer
 quit -noprompt

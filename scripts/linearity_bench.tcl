@@ -28,7 +28,7 @@ namespace eval bench {
     variable probes [list \
         v(codeval) v(out) v(ladder) v(inp) i(vsupply) \
         v(xbias.rtop) v(xbias.rbot) i(vreplica) v(kelvin) \
-        v(vrefpin) v(vref) v(vrefcore) v(xcore.s$switch_bit)]
+        v(vrefpin) v(vrefroute) v(vref) v(xcore.s$switch_bit)]
 }
 
 # Sweep in code order with --order natural, for timing against Gray order.
@@ -87,7 +87,7 @@ proc bench::GrayExpression {node} {
 proc bench::Routes {} {
     variable root
 
-    set path [file join $root build layout thistle_core_routes.spice]
+    set path [file join $root build layout thistle_dac_routes.spice]
     if {![file readable $path]} {
         error "no route report at $path; run make layout"
     }
@@ -152,14 +152,12 @@ proc bench::WriteDeck {path header netlist} {
         "* Wired as in thistle_dac, except that the buffer's input meets the ladder" \
         "* through rlink and a drive source through rdrive, one of them 1 ohm and" \
         "* the other 1 Tohm, so that the core and the buffer can be swept apart." \
-        "xcore vdd vsscore vrefcore ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9" \
+        "xcore vdd vss vref ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9" \
         "+ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4" \
         "+ trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core" \
-        "xbuffer vdd 0 inp out out pd ibias thistle_buffer" \
-        "xbias vdd 0 pd ibias thistle_bias" \
+        "xbuffer vdd vss inp out out pd ibias thistle_buffer" \
+        "xbias vdd vss pd ibias thistle_bias" \
         "cibias ibias 0 20f" \
-        "rroutevref vref vrefcore {route_vref_ohm}" \
-        "rroutevss 0 vsscore {route_vss_ohm}" \
         "rlink ladder inp 1" \
         "rdrive drive inp 1e12" \
         "vdrive drive 0 0.6" \

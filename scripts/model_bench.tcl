@@ -77,15 +77,13 @@ proc model_bench::WriteSmallSignal {path header netlist} {
         "* BLOCKS" \
         "* Wired as in thistle_dac, with a series source from the buffer's out to" \
         "* its fb pin that breaks the loop for ac and is a short at DC and for .noise." \
-        "xcore vdd vsscore vrefcore ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9" \
+        "xcore vdd vss vref ladder pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9" \
         "+ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4" \
         "+ trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 thistle_core" \
-        "xamp vdd 0 ladder fb out pd ibias thistle_buffer" \
-        "xbias vdd 0 pd ibias thistle_bias" \
+        "xamp vdd vss ladder fb out pd ibias thistle_buffer" \
+        "xbias vdd vss pd ibias thistle_bias" \
         "cibias ibias 0 20f" \
         "vinject fb out dc 0 ac 0" \
-        "rroutevref vref vrefcore {route_vref_ohm}" \
-        "rroutevss 0 vsscore {route_vss_ohm}" \
         ".end"]
     set channel [open $path w]
     puts $channel [join $deck \n]

@@ -78,6 +78,19 @@ proc routes::check {table} {
     return $failures
 }
 
+# The macro's report gives the shared routes from its own pins to the
+# core's star points, which take the place of the core's.
+proc routes::with_macro {core macro} {
+    variable shared
+    foreach name $shared {
+        if {![dict exists $macro $name]} {
+            error "route $name is missing from the macro's report"
+        }
+        dict set core $name [dict get $macro $name]
+    }
+    return $core
+}
+
 # Lowest and highest route of a group, by name.
 proc routes::spread {table names} {
     set low [lindex $names 0]
@@ -95,15 +108,20 @@ proc routes::spread {table names} {
 
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/routes.tcl ROUTES.txt"
+    if {[llength $argv] ni {1 2}} {
+        puts stderr "usage: tclsh scripts/routes.tcl CORE_ROUTES.txt \[MACRO_ROUTES.txt\]"
         exit 2
     }
-    if {[catch {routes::check [routes::read_file [lindex $argv 0]]} failures]} {
+    if {[catch {
+        set table [routes::read_file [lindex $argv 0]]
+        if {[llength $argv] == 2} {
+            set table [routes::with_macro $table [routes::read_file [lindex $argv 1]]]
+        }
+        routes::check $table
+    } failures]} {
         puts stderr "routes: $failures"
         exit 1
     }
-    set table [routes::read_file [lindex $argv 0]]
     foreach name {vref_shared vss_shared} {
         puts [format "%s = %.4f" $name [dict get $table $name]]
     }

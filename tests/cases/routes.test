@@ -77,4 +77,17 @@ test routes-2.7 {branches 0.4 ohm apart pass} -body {
     routes::check [table vss_bit0 2.4 vss_term 2.0]
 } -result {}
 
+test routes-3.1 {the macro's shared routes replace the core's} -body {
+    set table [routes::with_macro [table] [dict create vref_shared 0.18 vss_shared 0.75 vref_top 0.08]]
+    list [dict get $table vref_shared] [dict get $table vss_shared] [dict exists $table vref_top]
+} -result {0.18 0.75 0}
+
+test routes-3.2 {a macro whose shared vss route is over 1 ohm fails} -body {
+    routes::check [routes::with_macro [table] [dict create vref_shared 0.18 vss_shared 1.2]]
+} -result {{vss_shared {1.200 ohm, over 1.0 ohm}}}
+
+test routes-3.3 {a macro report without vss_shared fails} -body {
+    routes::with_macro [table] [dict create vref_shared 0.18]
+} -returnCodes error -result {route vss_shared is missing from the macro's report}
+
 cleanupTests
