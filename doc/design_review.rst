@@ -26,7 +26,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - Shared vref or vss rail resistance adds INL that a capacitance-only extraction does not show.
      - high
      - vref and the ladder's vss reach the switches on star routes. The layout script computes every route's resistance from its drawn shapes, the kit's sheet resistances and its via resistance, and every bench that holds the drawn core puts the shared vref and vss routes in series with those pins (see R12).
-     - Test routes-2.1 to routes-2.7 and the make target routes on the drawn core (shared routes 0.26 and 0.46 ohm, each group of branch and leg routes equal within 0.06 ohm), and the linearity and model rows on the extraction, whose benches hold the shared routes.
+     - Test routes-2.1 to routes-3.3 and the make target routes on the drawn core and macro (shared routes from the macro's pins 0.18 and 0.75 ohm, each group of branch and leg routes equal within 0.03 ohm), and the linearity and model rows on the extraction, whose benches hold the shared routes.
    * - R4
      - Unequal vref-side and vss-side switches break superposition by 0.34 LSB.
      - medium
@@ -75,7 +75,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R12, second review, case 2
      - Route resistors are ideal elements, which fail LVS once the core is drawn, and a capacitance-only extraction drops route resistance from the INL runs.
      - high
-     - The core's schematic has lost its estimated resistors and capacitors. thistle_dac and the benches that place the blocks apart put the layout script's shared vref and vss resistances in series with the core's pins, read from build/layout/thistle_core_routes.spice.
+     - The core's and the macro's schematics have lost their estimated resistors and capacitors. Every bench puts the shared vref and vss resistances, from the macro's pins to the core's star points, in series at the pins, read from build/layout/thistle_dac_routes.spice, which layout/thistle_dac.tcl writes from its own routes and the core's report.
      - LVS of thistle_core, test routes-2.3 and routes-2.4, and every bench on the extraction.
    * - R14
      - A whole-DAC code sweep takes minutes.
@@ -95,8 +95,8 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R16
      - On the carry 512 to 511 the ladder node jumps 38.8 mV and out 10.9 mV, 1.16 nV s, since bits 0 to 8 reach vref before bit 9 lets go.
      - medium
-     - Not fixed yet. The break-before-make drivers come with the core's redrawing, since the drivers are part of the drawn core (R22).
-     - Row glitch from the step bench, which stands in signoff/pending with its figure.
+     - Each side of a leg has its own gate pair, driven with the core's redrawing in schematic and layout alike (R22). Each side turns off through a strong pull-down and on through a weak pull-up, with no loop, so it lets go before the other side makes and DC sweeps stay fast.
+     - Row glitch from the step bench on the three extracted blocks (0.49, 0.64 and 0.46 nV s at tt, ss_cold and ff_hot in `signoff sim`), and the same row of signoff/thistle_dac.toml on the macro's flat extraction.
    * - R17
      - vdd to out gave 43 dB at 100 kHz and 23 dB at 1 MHz at code 512.
      - high
@@ -110,8 +110,8 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R19
      - The drawn core is 0.25 mm2, mostly empty.
      - high
-     - Not covered yet. The core is redrawn as one unit array with the macro's assembly, after the buffer and bias are drawn.
-     - Not yet covered.
+     - The core is redrawn as one row of units at one pitch, the calibration ladders and attenuators folded beside their legs, the switches and drivers below: 83,766 um2. The assembled macro is 117,990 um2.
+     - The goals on thistle_core.area_um2 (0.1 mm2) and thistle_dac.area_um2 (0.13 mm2), and doc/gradient.md (`make gradient`), where a 0.1% per 100 um gradient moves INL before calibration by at most 0.0077 LSB, against 0.0085 LSB in the first drawing.
    * - R20
      - Planted faults took 9 of CI's 29 minutes.
      - low

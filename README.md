@@ -2,6 +2,20 @@
 
 Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2. It sets the reference of a buck or LDO loop from a 1.2 V reference, on a 3.0 to 3.6 V supply from -40 to 125 C, with every device on sg13_hv. Its linearity comes from a digitally calibrated R-2R ladder. The four most significant legs are each split into two rppd halves, and a 5-bit calibration ladder referenced to that leg's switch node drives the midpoint through an attenuator, so one trim step moves the output by a quarter of an LSB (1.172 mV) and the trim follows its bit. A Tcl procedure finds the four trim words at 3.3 V and 27 C, and they are then held as static fuse-bank pins.
 
+The macro is one GDS with its LEF abstract, 280.2 x 421.1 um (117,990 um2 by signoff's area figure), drawn by layout/thistle_dac.tcl from the three drawn blocks. The core fills the lower 304 um, with the bias and the buffer above it.
+
+![thistle_dac layout](doc/thistle_dac_layout.png)
+
+| Edge | Pins, left to right | Layer | Position from the lower left corner |
+|---|---|---|---|
+| bottom | pd, code0 to code9, trim6_0 to trim9_4, in port order | Metal4, 0.4 um | x from 6.2 to 130.2 um, about 4 um apart |
+| bottom | vss | Metal5, 10 um | x = 140.2 um |
+| bottom | vref | TopMetal1, 8 um | x = 140.2 um |
+| top | out | Metal5, 1 um | x = 278.7 um |
+| top | vdd | Metal4, 1 um | x = 279.7 um |
+
+The LEF (build/layout/thistle_dac.lef, written by `make layout`) gives each pin as the last micron of its wire at the edge, and everything else under obstruction up to TopMetal1. TopMetal2 is free over the whole macro.
+
 ```
  vref ──1 Ω──┐
              │       thistle_core                          thistle_buffer
@@ -15,7 +29,7 @@ Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2. It sets t
 
 ## Blocks and pins
 
-Each block is one hand-written SPICE file under ip/ and is drawn by a Magic script of its own under layout/. thistle_dac wires the three leaf blocks, closes the buffer's fb to out, and holds the drawn core's shared vref and vss route resistances, valued from the layout's route report.
+Each block is one hand-written SPICE file under ip/ and is drawn by a Magic script of its own under layout/. thistle_dac wires the three leaf blocks and closes the buffer's fb to out. Its drawn routes are in its layout, and the benches put the shared vref and vss routes, from the macro's pins to the core's star points, in series at the pins at the resistance the layout scripts report.
 
 | Block | File | Function |
 |---|---|---|
@@ -35,7 +49,7 @@ Each block is one hand-written SPICE file under ip/ and is drawn by a Magic scri
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic without wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. Row glitch stands in signoff/pending.
+Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic without wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. The table was made before the core was redrawn, except row glitch, which comes from `signoff sim signoff/thistle.toml step` on the redrawn core; a full run on the redrawn core was still going when this was written.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +66,7 @@ Every figure below comes from ngspice with the kit's models at the corners of si
 | wake overshoot, overshoot_mv | 6 mV | 1.78 | 1.39 | 1.61 | 1.21 | 1.89 | 1.48 |
 | settling 256 to 768 and back, settle_us | 2 us | 0.53 | 0.53 | 0.72 | 0.72 | 0.36 | 0.37 |
 | step overshoot, step_overshoot_mv | 6 mV | 0.026 | 0.028 | 0.017 | 0.019 | 0.332 | 0.065 |
-| carry glitch, glitch_nvs (pending) | 1 nV s | 0.97 | 1.16 | 0.87 | 1.08 | 0.98 | 1.17 |
+| carry glitch, glitch_nvs | 1 nV s | 0.49 | 0.49 | 0.61 | 0.64 | 0.49 | 0.46 |
 | supply rejection at 100 kHz, psrr_100k_db | 40 dB or more | 59.9 | 62.6 | 62.0 | 64.4 | 56.4 | 59.1 |
 | supply rejection at 1 MHz, psrr_1m_db (stretch) | 30 dB or more | 56.9 | 57.4 | 52.9 | 53.1 | 59.8 | 65.6 |
 | model against transistors, error_lsb | 0.25 LSB | not run | 0.097 | not run | 0.102 | not run | 0.130 |
@@ -64,7 +78,7 @@ Each drawn block also meets its own row on its extraction alone, with zero DRC e
 
 | Configuration | Row | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|
-| signoff/thistle_core.toml | core_inl, INL at the ladder node | 0.047 LSB | 0.044 LSB | 0.039 LSB | 251,540 um2 |
+| signoff/thistle_core.toml | core_inl, INL at the ladder node | 0.046 LSB |  |  | 83,766 um2 |
 | signoff/thistle_buffer.toml | buffer_pm | 80.5 deg | 82.3 deg | 77.5 deg | 9,816 um2 |
 | signoff/thistle_bias.toml | bias_startup | 0.31 us | 0.36 us | 0.31 us | 6,149 um2 |
 
@@ -111,11 +125,15 @@ At tt and ss_cold the model's largest departure comes with the words away from 1
 
 ## Layout
 
-thistle_core is drawn by layout/thistle_core.tcl, a Magic script that places the kit's rppd PCells (written by layout/pcells.py in KLayout) and Magic's transistor generators. The main-ladder units sit in one row, each leg's two halves and each pair of series units mirrored about the middle unit, with dummies at both ends. The calibration ladders and attenuators flank the array, and the bit switches and drivers sit below it on star routes for vref and vss.
+thistle_core is drawn by layout/thistle_core.tcl, a Magic script that places the kit's rppd PCells (written by layout/pcells.py in KLayout) and Magic's transistor generators. Every resistor stands in one row of one 2 um pitch. The main ladder sits in the middle, each leg's two halves and each pair of series units mirrored about the middle unit. Each trimmed leg's calibration ladder and attenuator continue the row on its side, bits 6 and 8 to the left and 7 and 9 to the right. The calibration units and attenuators are folded to the main unit's height, and dummies close the row's ends with a ring of dummies above and below. Under the row sit the calibration switches, the bit switches over their drivers, and the vref and vss stars along the bottom edge, where every pin enters. The core is 276 x 303.5 um, 83,766 um2, against 251,540 um2 in its first drawing, and signoff/thistle_core.toml holds it to 0.1 mm2 as a goal.
 
 ![thistle_core layout](doc/thistle_core_layout.png)
 
-The script also reports every route's resistance from its drawn length, width and vias (build/layout/thistle_core_routes.txt). The shared vref and vss routes are 0.26 and 0.46 ohm, each branch about 8.9 ohm and each leg route about 20.8 ohm, equal within 0.06 ohm in every group. Extraction keeps capacitance only, so the benches put the two shared routes in series with the core's pins, and `make routes` fails when a shared route exceeds 1 ohm or two routes of a group differ by more than 0.5 ohm. The equal branch and leg routes add to every leg alike and are not simulated. A nodal solution of the ladder with 37 ohm on every leg (scripts/ladder_lengths.tcl with its leg route raised) moves no bit by more than 0.06 LSB.
+The drivers break before they make. Each side of a leg has its own gate pair, and each side turns off through a strong pull-down and on through a weak pull-up, with no loop through the gates (doc/failures/carry-glitch-make-before-break.md and doc/failures/driver-dc-sweep.md).
+
+The script also reports every route's resistance from its drawn length, width and vias (build/layout/thistle_core_routes.txt), and layout/thistle_dac.tcl reports the macro's own (build/layout/thistle_dac_routes.txt). From the macro's pins to the core's star points the shared vref and vss routes are 0.18 and 0.75 ohm, of which the core's own are 0.10 and 0.20 ohm. Each star branch is about 8.7 ohm and each leg route about 22.1 ohm, equal within 0.03 ohm in every group. Extraction keeps capacitance only, so the benches put the two shared routes in series with the macro's pins, and `make routes` fails when a shared route exceeds 1 ohm or two routes of a group differ by more than 0.5 ohm. The equal branch and leg routes add to every leg alike and are not simulated.
+
+`make gradient` writes doc/gradient.md. It tilts the sheet resistance of every drawn unit by 0.1% per 100 um in x, in y and at 45 degrees, solves the ladder, and compares the new drawing with the first. The gradient moves INL before calibration by at most 0.0077 LSB in the new drawing and 0.0085 LSB in the first, so folding the calibration ladders into the row kept the main ladder's centroid.
 
 thistle_buffer is drawn by layout/thistle_buffer.tcl, which reads every transistor's size from the schematic. The three layout scripts share their drawing procedures in layout/drawing.tcl. The input pair is one diffusion of interleaved fingers with a dummy at each end, in an n-well of its own on the filtered net well with an n+ ring. The NMOS mirror and its cascodes are interleaved the same way with dummies. The Miller and well-filter capacitors are the kit's cmim PCells and lie over the circuit, and the well resistor is an rhigh PCell of eight stripes. The block is 131.4 x 74.7 um.
 
@@ -127,6 +145,8 @@ thistle_bias is drawn by layout/thistle_bias.tcl. The pair is a 3 x 3 array of e
 
 Each drawn block has a configuration of kind analog with one row on its extraction: signoff/thistle_core.toml (core_inl), signoff/thistle_buffer.toml (buffer_pm, bench buffer_loop) and signoff/thistle_bias.toml (bias_startup, bench bias_startup). The buffer's bench is fed by the bias's extraction and the bias's bench is loaded by the buffer's bias input, as in thistle_dac. The core's bench reads the buffer and bias from their extractions.
 
+thistle_dac is assembled by layout/thistle_dac.tcl from the three blocks' GDS and the pin lists that their scripts write. It draws the top routes: the ladder to the buffer's inp on Metal3 and Metal4, out back to fb on Metal5, ibias and pd on Metal3 tracks between the core and the blocks above it, pd up the left side, the pin row along the bottom edge, and the vss and vdd joins. signoff/thistle_dac.toml lists thistle_dac alone with its layout and LEF, includes the locked row macro_function and holds its own row glitch, since the code routes reach the ladder's route only in the assembly. Its flat extraction is simulated by the function and step benches, and it holds the macro to 0.13 mm2 as a goal. Its planted fault, tests/faults/ladder_on_fb.patch, lands the ladder's route on the buffer's fb bar, which LVS catches.
+
 ## Using it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Tcl 8.6, GNU make, Magic, Netgen, KLayout with a Python that imports klayout (`PYTHON_EXE`), and `signoff`, which is a required tool. `make study` and `make plots` also need gnuplot (Debian's gnuplot-nox), and CI runs neither. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
@@ -136,11 +156,12 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Tcl 
 | `make` | the calibration and code sweep (bench linearity) and the whole-circuit transient (bench function) at tt, printing the words, INL and DNL |
 | `make model` | compiles model/thistle_dac.va into build/model/thistle_dac.osdi |
 | `make test` | the Tcl tests under tests/, the route check, then `signoff run` on each configuration in signoff/, side by side, printing each one's wall time and each bench's |
-| `make layout` | draws every block into build/layout/, with the core's route report |
+| `make layout` | draws every block and assembles the macro into build/layout/, with the route reports and the macro's LEF |
 | `make extract` | extracts every drawn block and merges its parallel fingers |
 | `make crossings` | the shortest benches at the crossings, written to doc/crossings.md |
 | `make layout-plot` | the layout pictures in doc/ |
 | `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner while designing |
+| `make gradient` | the ladder under a sheet-resistance gradient for the drawn core and its first drawing, written to doc/gradient.md |
 | `make lengths` | the nodal solution that sizes the ladder's resistor lengths |
 | `make study` | the model's INL after calibration against calibration length over random resistor draws, written to doc/study.md |
 | `make plots` | the datasheet's plots in doc/plots/, from the last `signoff run` |
@@ -154,5 +175,6 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Tcl 
 - doc/design_review.rst keeps the design review's findings with the test or run that covers each one.
 - doc/failures/ holds a short note on each design failure met, with its cause and fix.
 - doc/crossings.md holds the crossings run.
+- doc/gradient.md holds the gradient record of the drawn core.
 
 On the chip the reference and the control pins must not rise ahead of the supply. The bit switches' PMOS devices then forward-bias into an unpowered n-well, and the benches that power up ramp the reference with the supply for that reason.

@@ -21,7 +21,21 @@ The ports are those of the top level, thistle_dac.
 | trim8_0 to trim8_4 | input | calibration word of bit 8 |
 | trim9_0 to trim9_4 | input | calibration word of bit 9 |
 
-Word 16 (10000) is the nominal trim of every bit. Inside thistle_dac the drawn core reaches the vref and vss pins through the shared segments of its star routes, 0.26 and 0.46 ohm by the layout's route report. thistle_dac carries them as the resistors rroutevref and rroutevss, and every bench that holds the drawn core simulates them. Any resistance the integrator adds in series with vref acts in the same way, turning the ladder's code-dependent reference current into INL, so the vref route from the reference to the pin should stay well under 1 ohm.
+Word 16 (10000) is the nominal trim of every bit. From the macro's vref and vss pins to the core's star points the shared routes are 0.18 and 0.75 ohm by the layout's route reports, and every bench simulates them in series with the pins. Any resistance the integrator adds in series with vref acts in the same way, turning the ladder's code-dependent reference current into INL, so the vref route from the reference to the pin should stay well under 1 ohm.
+
+## Outline and pin placement
+
+The macro is 280.2 x 421.1 um, 117,990 um2, and the core alone 83,766 um2. The LEF places every pin at an edge, as the last micron of its wire, with everything else under obstruction up to TopMetal1, so TopMetal2 is free for routing over the macro.
+
+| Edge | Pins | Layer | x from the lower left corner |
+|---|---|---|---|
+| bottom | pd, then code0 to code9, then trim6_0 to trim9_4 | Metal4, 0.4 um wide | 6.2 to 130.2 um, in port order, about 4 um apart |
+| bottom | vss | Metal5, 10 um wide | 140.2 um |
+| bottom | vref | TopMetal1, 8 um wide | 140.2 um |
+| top | out | Metal5, 1 um wide | 278.7 um |
+| top | vdd | Metal4, 1 um wide | 279.7 um |
+
+Inside the core every resistor stands in one row, the main ladder's units common-centroid about its middle unit. A linear sheet-resistance gradient of 0.1% per 100 um across the drawn positions moves INL before calibration by at most 0.0077 LSB (doc/gradient.md, `make gradient`).
 
 ## Operating conditions
 
