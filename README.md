@@ -49,7 +49,7 @@ Each block is one hand-written SPICE file under ip/ and is drawn by a Magic scri
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic without wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. The table was made before the core was redrawn, except row glitch, which comes from `signoff sim signoff/thistle.toml step` on the redrawn core; a full run on the redrawn core was still going when this was written.
+Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic without wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. The table was made before the core was redrawn, except row glitch, which comes from `signoff sim signoff/thistle.toml step` on the redrawn core. The full run on the redrawn core (a clean clone of a194ef6) met every row it measured but failed on time-outs of the mismatch, current and model benches, whose DC sweeps fall back to gmin stepping with the redrawn core's drivers (doc/failures/driver-dc-sweep.md).
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
