@@ -87,7 +87,10 @@ cpd pd 0 5p
 * Each bench drives vrefpin from its own source vrefsource. The macro's
 * shared vref and vss routes, from its pins to the core's star points, are
 * drawn metal that the capacitance-only extraction leaves out, so they sit
-* here at their reported resistance.
+* here at their reported resistance. A bench that holds the whole macro has
+* one vss node, so its core route carries the buffer's and the bias's
+* current too; decks that place the blocks apart put those two on vssanalog,
+* their own route to the pin.
 rvref vrefpin vrefroute 1 noisy=0
 rroutevref vrefroute vref {route_vref_ohm}
 rroutevss vss 0 {route_vss_ohm}

@@ -7,11 +7,14 @@ thistle-trim whole circuit from power-up through code steps
 * SUPPLY, POWER-DOWN AND CODES
 * Power up with pd high, release it at 30 us, then hold each code for 10 us.
 * The reference and pd rise with the supply, as they would on the chip.
+* Each code change takes 1 ps, so that the pins' 5 ns edges go straight to
+* the new code. Over 1 ns codeval passed through every code between, and the
+* low bits' sources toggled hundreds of times in picosecond time steps.
 vsupply vdd 0 pwl(0 0 20u {vdd})
 vrefsource vrefpin 0 pwl(0 0 20u {vref})
 vpd pdsource 0 pwl(0 0 20u {vdd} 30u {vdd} 30.01u 0)
-vcode codeval 0 pwl(0 8 40u 8 40.001u 1015 50u 1015 50.001u 512 60u 512 60.001u 511
-+ 70u 511 70.001u 341 80u 341 80.001u 682 90u 682 90.001u 64 100u 64 100.001u 960 110u 960)
+vcode codeval 0 pwl(0 8 40u 8 40.000001u 1015 50u 1015 50.000001u 512 60u 512 60.000001u 511
++ 70u 511 70.000001u 341 80u 341 80.000001u 682 90u 682 90.000001u 64 100u 64 100.000001u 960 110u 960)
 
 xdut vdd vss vref out pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4

@@ -75,7 +75,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R12, second review, case 2
      - Route resistors are ideal elements, which fail LVS once the core is drawn, and a capacitance-only extraction drops route resistance from the INL runs.
      - high
-     - The core's and the macro's schematics have lost their estimated resistors and capacitors. Every bench puts the shared vref and vss resistances, from the macro's pins to the core's star points, in series at the pins, read from build/layout/thistle_dac_routes.spice, which layout/thistle_dac.tcl writes from its own routes and the core's report.
+     - The core's and the macro's schematics have lost their estimated resistors and capacitors. Every bench puts the shared vref and vss resistances, from the macro's pins to the core's star points, in series at the pins, read from build/layout/thistle_dac_routes.spice, which layout/thistle_dac.tcl writes from its own routes and the core's report. The buffer and the bias return to the vss pin on a route of their own, which the decks that place the blocks apart put in series with their vss.
      - LVS of thistle_core, test routes-2.3 and routes-2.4, and every bench on the extraction.
    * - R14
      - A whole-DAC code sweep takes minutes.
@@ -95,7 +95,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R16
      - On the carry 512 to 511 the ladder node jumps 38.8 mV and out 10.9 mV, 1.16 nV s, since bits 0 to 8 reach vref before bit 9 lets go.
      - medium
-     - Each side of a leg has its own gate pair, driven with the core's redrawing in schematic and layout alike (R22). Each side turns off through a strong pull-down and on through a weak pull-up, with no loop, so it lets go before the other side makes and DC sweeps stay fast.
+     - Each side of a leg has its own gate pair, driven with the core's redrawing in schematic and layout alike (R22). Each side turns off through a strong pull-down and on through a weak pull-up, with no loop, so it lets go before the other side makes. DC code sweeps stay fast once the buffer and the bias no longer share the core's vss route (doc/failures/driver-dc-sweep.md).
      - Row glitch from the step bench on the three extracted blocks (0.49, 0.64 and 0.46 nV s at tt, ss_cold and ff_hot in `signoff sim`), and the same row of signoff/thistle_dac.toml on the macro's flat extraction.
    * - R17
      - vdd to out gave 43 dB at 100 kHz and 23 dB at 1 MHz at code 512.

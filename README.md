@@ -29,7 +29,7 @@ The LEF (build/layout/thistle_dac.lef, written by `make layout`) gives each pin 
 
 ## Blocks and pins
 
-Each block is one hand-written SPICE file under ip/ and is drawn by a Magic script of its own under layout/. thistle_dac wires the three leaf blocks and closes the buffer's fb to out. Its drawn routes are in its layout, and the benches put the shared vref and vss routes, from the macro's pins to the core's star points, in series at the pins at the resistance the layout scripts report.
+Each block is one hand-written SPICE file under ip/ and is drawn by a Magic script of its own under layout/. thistle_dac wires the three leaf blocks and closes the buffer's fb to out. Its drawn routes are in its layout, and the benches put the shared vref and vss routes, from the macro's pins to the core's star points, in series at the pins at the resistance the layout scripts report. A bench that holds the whole macro has one vss node, so there the buffer and the bias share the core's route, which overstates their ground's resistance.
 
 | Block | File | Function |
 |---|---|---|
@@ -131,7 +131,7 @@ thistle_core is drawn by layout/thistle_core.tcl, a Magic script that places the
 
 The drivers break before they make. Each side of a leg has its own gate pair, and each side turns off through a strong pull-down and on through a weak pull-up, with no loop through the gates (doc/failures/carry-glitch-make-before-break.md and doc/failures/driver-dc-sweep.md).
 
-The script also reports every route's resistance from its drawn length, width and vias (build/layout/thistle_core_routes.txt), and layout/thistle_dac.tcl reports the macro's own (build/layout/thistle_dac_routes.txt). From the macro's pins to the core's star points the shared vref and vss routes are 0.18 and 0.75 ohm, of which the core's own are 0.10 and 0.20 ohm. Each star branch is about 8.7 ohm and each leg route about 22.1 ohm, equal within 0.03 ohm in every group. Extraction keeps capacitance only, so the benches put the two shared routes in series with the macro's pins, and `make routes` fails when a shared route exceeds 1 ohm or two routes of a group differ by more than 0.5 ohm. The equal branch and leg routes add to every leg alike and are not simulated.
+The script also reports every route's resistance from its drawn length, width and vias (build/layout/thistle_core_routes.txt), and layout/thistle_dac.tcl reports the macro's own (build/layout/thistle_dac_routes.txt). From the macro's pins to the core's star points the shared vref and vss routes are 0.18 and 0.75 ohm, of which the core's own are 0.10 and 0.20 ohm. Each star branch is about 8.7 ohm and each leg route about 22.1 ohm, equal within 0.03 ohm in every group. The buffer and the bias return to the vss pin on a TopMetal1 route of their own over the core, 4.06 ohm, so that the ladder's current never flows in their ground (doc/failures/driver-dc-sweep.md gives the DC sweeps that this keeps fast). Extraction keeps capacitance only, so the benches put the two shared routes in series with the macro's pins, and the decks that place the blocks apart put the buffer and the bias behind their own route. `make routes` fails when a shared route exceeds 1 ohm or two routes of a group differ by more than 0.5 ohm. The equal branch and leg routes add to every leg alike and are not simulated.
 
 `make gradient` writes doc/gradient.md. It tilts the sheet resistance of every drawn unit by 0.1% per 100 um in x, in y and at 45 degrees, solves the ladder, and compares the new drawing with the first. The gradient moves INL before calibration by at most 0.0077 LSB in the new drawing and 0.0085 LSB in the first, so folding the calibration ladders into the row kept the main ladder's centroid.
 
@@ -145,7 +145,7 @@ thistle_bias is drawn by layout/thistle_bias.tcl. The pair is a 3 x 3 array of e
 
 Each drawn block has a configuration of kind analog with one row on its extraction: signoff/thistle_core.toml (core_inl), signoff/thistle_buffer.toml (buffer_pm, bench buffer_loop) and signoff/thistle_bias.toml (bias_startup, bench bias_startup). The buffer's bench is fed by the bias's extraction and the bias's bench is loaded by the buffer's bias input, as in thistle_dac. The core's bench reads the buffer and bias from their extractions.
 
-thistle_dac is assembled by layout/thistle_dac.tcl from the three blocks' GDS and the pin lists that their scripts write. It draws the top routes: the ladder to the buffer's inp on Metal3 and Metal4, out back to fb on Metal5, ibias and pd on Metal3 tracks between the core and the blocks above it, pd up the left side, the pin row along the bottom edge, and the vss and vdd joins. signoff/thistle_dac.toml lists thistle_dac alone with its layout and LEF, includes the locked row macro_function and holds its own row glitch, since the code routes reach the ladder's route only in the assembly. Its flat extraction is simulated by the function and step benches, and it holds the macro to 0.13 mm2 as a goal. Its planted fault, tests/faults/ladder_on_fb.patch, lands the ladder's route on the buffer's fb bar, which LVS catches.
+thistle_dac is assembled by layout/thistle_dac.tcl from the three blocks' GDS and the pin lists that their scripts write. It draws the top routes: the ladder to the buffer's inp on Metal3 and Metal4, out back to fb on Metal5, ibias and pd on Metal3 tracks between the core and the blocks above it, pd up the left side, the pin row along the bottom edge, the vdd joins, and the buffer's and bias's own vss route to the pin. signoff/thistle_dac.toml lists thistle_dac alone with its layout and LEF, includes the locked row macro_function and holds its own row glitch, since the code routes reach the ladder's route only in the assembly. Its flat extraction is simulated by the function and step benches, and it holds the macro to 0.13 mm2 as a goal. Its planted fault, tests/faults/ladder_on_fb.patch, lands the ladder's route on the buffer's fb bar, which LVS catches.
 
 ## Using it
 

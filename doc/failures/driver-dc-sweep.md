@@ -12,4 +12,24 @@ The drivers now have no loop. The request NAND feeds the vref side's inverter di
 
 ## Not fixed at every corner and sample
 
-The fix held in the runs above but not in CI. On a clean clone of a194ef6, .ci/run failed after 4013 s in signoff/thistle.toml. The core's sweep in the linearity bench took from 54 s to 934 s across the 20 runs, the run of mismatch sample 12 had not finished after 30 minutes, and the current and model benches had not finished after 20. In a 32-code Gray sweep of the schematic core the landed driver needs 9 gmin steppings and 6,502 iterations at ss_cold against one and 1,490 at tt. Its first rising flip falls back to gmin stepping in 20 of 54 conditions of process, temperature and supply, where the old NAND and inverter driver does in 7. In a given run either every rising flip converges in about 32 iterations or every one falls back, which is why the sweep times split into two groups. A resizing with 4 um pull-downs and a 0.5 um vss-side pull-up converged at ss_cold (one gmin stepping) but not at ff_hot (13) and was not landed. DC convergence at every corner and sample has to become a design target of the driver before it can land.
+The fix held in the runs above but not in CI. On a clean clone of a194ef6, .ci/run failed after 4013 s in signoff/thistle.toml. The core's sweep in the linearity bench took from 54 s to 934 s across the 20 runs, the run of mismatch sample 12 had not finished after 30 minutes, and the current and model benches had not finished after 20. In a given run either every rising bit converged in about 32 iterations or nearly every one fell back to gmin stepping, so the sweep times split into two groups.
+
+## The shared vss route
+
+The drivers were not the whole cause. The macro's drawing joined the buffer's and the bias's vss to the core's left vss spine, so the benches put all three blocks behind the core's 0.75 ohm vss route, where on the earlier macro only the core had been. We took the deck of mismatch sample 14 from the failed run and swept 64 Gray codes of the extracted blocks at tt.
+
+| Deck | gmin fallbacks | Time |
+|---|---|---|
+| as in the failed run | 22 | 47 s |
+| itl2 raised to 400 | 22 | 117 s |
+| buffer on ground, bias on the route | 17 | 38 s |
+| bias on ground, buffer on the route | 18 | 39 s |
+| both on ground | 1 | 7 s |
+| both on a 2.5 ohm route of their own | 1 | 7 s |
+| shared route at 0.4, 0.6, 1 and 2 ohm | 1, 17, 18, 3 | |
+
+A rising bit's first Newton steps carry large currents through the shared route, and the two blocks' loops are thrown far from their solution. The deck as run printed 5,145 warnings that the buffer's zero resistor saw more than its rated voltage during iterations, where the buffer is idle, and the deck with the blocks on their own route printed none. A smaller shared route is no fix, since the fallbacks do not fall steadily with its resistance.
+
+## Fix
+
+The buffer and the bias return to the vss pin on a TopMetal1 route of their own over the core (route_vss_analog_ohm, 4.06 ohm), and the decks that place the blocks apart put them behind it. The ladder's code-dependent current then never flows in their ground either. The linearity bench's sweeps on three mismatch samples at tt took 52 to 62 s (`signoff sim signoff/thistle.toml linearity --corner tt --samples 3`), against 152 to 249 s for the same samples in the failed run.
