@@ -49,48 +49,51 @@ Each block is one hand-written SPICE file under ip/ and is drawn by a Magic scri
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). The extracted columns come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The schematic columns come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, where every block is a schematic without wire loads. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. The table was made before the core was redrawn, except row glitch, which comes from `signoff sim signoff/thistle.toml step` on the redrawn core. The full run on the redrawn core (a clean clone of a194ef6) met every row it measured but failed on time-outs of the mismatch, current and model benches, whose DC sweeps fall back to gmin stepping with the redrawn core's drivers (doc/failures/driver-dc-sweep.md).
+Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). They come from one clean-clone CI run of `make test` on the redrawn core. The blocks columns are `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro columns are `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. Schematic figures were not rerun on the redrawn core.
 
-| Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+| Row | Limit | tt blocks | ss_cold blocks | ff_hot blocks | tt macro | ss_cold macro | ff_hot macro |
 |---|---|---|---|---|---|---|---|
-| INL after calibration, inl_lsb | 1.0 LSB | 0.093 | 0.093 | 0.073 | 0.073 | 0.173 | 0.173 |
-| DNL after calibration, dnl_lsb | 0.75 LSB | 0.052 | 0.052 | 0.066 | 0.066 | 0.034 | 0.034 |
-| smallest step, step_min_lsb | 0 LSB or more | 0.972 | 0.972 | 0.973 | 0.973 | 0.967 | 0.967 |
-| function, track_lsb | 1.0 LSB | 0.232 | 0.338 | 0.092 | 0.190 | 0.245 | 0.326 |
-| noise, noise_uv | 40 uV | 13.2 | 13.2 | 11.8 | 11.8 | 15.0 | 15.0 |
-| phase margin, pm_deg | 55 deg | 80.6 | 80.6 | 82.4 | 82.4 | 77.6 | 77.6 |
-| wake, wake_us | 20 us | 1.53 | 1.63 | 1.97 | 2.07 | 1.11 | 1.20 |
-| startup, start_us | 10 us | 0.26 | 0.31 | 0.33 | 0.36 | 0.24 | 0.31 |
-| power-down current, ipd_ua | 1 uA |  |  |  |  | 0.019 | 0.013 |
-| supply plus reference, iq_ua | 400 uA | 181.7 | 181.7 |  |  |  |  |
-| wake overshoot, overshoot_mv | 6 mV | 1.78 | 1.39 | 1.61 | 1.21 | 1.89 | 1.48 |
-| settling 256 to 768 and back, settle_us | 2 us | 0.53 | 0.53 | 0.72 | 0.72 | 0.36 | 0.37 |
-| step overshoot, step_overshoot_mv | 6 mV | 0.026 | 0.028 | 0.017 | 0.019 | 0.332 | 0.065 |
-| carry glitch, glitch_nvs | 1 nV s | 0.49 | 0.49 | 0.61 | 0.64 | 0.49 | 0.46 |
-| supply rejection at 100 kHz, psrr_100k_db | 40 dB or more | 59.9 | 62.6 | 62.0 | 64.4 | 56.4 | 59.1 |
-| supply rejection at 1 MHz, psrr_1m_db (stretch) | 30 dB or more | 56.9 | 57.4 | 52.9 | 53.1 | 59.8 | 65.6 |
-| model against transistors, error_lsb | 0.25 LSB | not run | 0.097 | not run | 0.102 | not run | 0.130 |
-| largest trim step, trim_step_max_lsb | 0.3 LSB | not run | 0.262 | not run | 0.262 | not run | 0.262 |
-| smallest trim step, trim_step_min_lsb | 0.2 LSB | not run | 0.247 | not run | 0.247 | not run | 0.247 |
-| INL, DNL, smallest step on 16 mismatch samples | 1.0, 0.75, 0 LSB | not run | 0.309, 0.464, 0.536 | | | | |
+| INL after calibration, inl_lsb | 1.0 LSB | 0.095 | 0.071 | 0.184 | | | |
+| DNL after calibration, dnl_lsb | 0.75 LSB | 0.048 | 0.062 | 0.037 | | | |
+| smallest step, step_min_lsb | 0 LSB or more | 0.969 | 0.970 | 0.963 | | | |
+| function, track_lsb | 1.0 LSB | 0.347 | 0.190 | 0.328 | 0.344 | 0.194 | 0.331 |
+| noise, noise_uv | 40 uV | 13.2 | 11.8 | 15.0 | | | |
+| phase margin, pm_deg | 55 deg | 80.6 | 82.4 | 77.5 | | | |
+| wake, wake_us | 20 us | 1.63 | 2.07 | 1.20 | | | |
+| startup, start_us | 10 us | 0.31 | 0.36 | 0.31 | | | |
+| power-down current, ipd_ua | 1 uA | | | 0.015 | | | |
+| supply plus reference, iq_ua | 400 uA | 181.7 | | | | | |
+| wake overshoot, overshoot_mv | 6 mV | 1.40 | 1.21 | 1.48 | | | |
+| settling 256 to 768 and back, settle_us | 2 us | 0.53 | 0.72 | 0.37 | | | |
+| step overshoot, step_overshoot_mv | 6 mV | 0.029 | 0.019 | 0.065 | | | |
+| carry glitch, glitch_nvs | 1 nV s | 0.495 | 0.644 | 0.462 | 0.495 | 0.647 | 0.465 |
+| supply rejection at 100 kHz, psrr_100k_db | 40 dB or more | 62.6 | 64.4 | 59.1 | | | |
+| supply rejection at 1 MHz, psrr_1m_db (stretch) | 30 dB or more | 57.4 | 53.1 | 66.0 | | | |
+| model against transistors, error_lsb | 0.25 LSB | 0.099 | 0.098 | 0.135 | | | |
+| largest trim step, trim_step_max_lsb | 0.3 LSB | 0.262 | 0.262 | 0.262 | | | |
+| smallest trim step, trim_step_min_lsb | 0.2 LSB | 0.247 | 0.247 | 0.247 | | | |
+| INL, DNL, smallest step on 16 mismatch samples | 1.0, 0.75, 0 LSB | 0.231, 0.337, 0.663 | | | | | |
+| INL at ss, 3.0 V, 125 C, inl_ss_hot | 1.0 LSB | | 0.188 | | | | |
 
-Each drawn block also meets its own row on its extraction alone, with zero DRC errors and an LVS match.
+Each drawn block also meets its own row on its extraction alone, with zero DRC errors and an LVS match, and so does the assembled macro.
 
 | Configuration | Row | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|
-| signoff/thistle_core.toml | core_inl, INL at the ladder node | 0.046 LSB |  |  | 83,766 um2 |
+| signoff/thistle_core.toml | core_inl, INL at the ladder node | 0.047 LSB | 0.043 LSB | 0.041 LSB | 83,766 um2 |
 | signoff/thistle_buffer.toml | buffer_pm | 80.5 deg | 82.3 deg | 77.5 deg | 9,816 um2 |
 | signoff/thistle_bias.toml | bias_startup | 0.31 us | 0.36 us | 0.31 us | 6,149 um2 |
+| signoff/thistle_dac.toml | macro_function | 0.344 LSB | 0.194 LSB | 0.331 LSB | 117,992 um2 |
+| signoff/thistle_dac.toml | glitch | 0.495 nV s | 0.647 nV s | 0.465 nV s | |
 
-Before calibration the 16 samples reach 0.921 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. On sample 3 the calibration leaves DNL at 0.464 LSB where words 16 give 0.337 LSB, since each bit's word is chosen alone. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt, of which -1.5625% comes by construction (doc/datasheet.md gives its reason and spread). On the samples the buffer's offset reaches 1.33 mV, where the larger input pair of the first design reached 0.74 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
+Before calibration the 16 samples reach 0.988 LSB of INL and 1.80 LSB of DNL, so the calibration is what brings DNL within its limit. On sample 7 the calibration leaves INL at 0.231 LSB and DNL at 0.291 LSB where words 16 give 0.155 and 0.136 LSB, since each bit's word is chosen alone. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt, of which -1.5625% comes by construction (doc/datasheet.md gives its reason and spread). On the samples the output's offset spans -0.86 to 0.80 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
 
-At tt the phase margin is the worst of codes 8 (89.9 deg), 512 (80.6 deg) and 1015 (80.8 deg) on the extraction. The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code.
+At tt the phase margin is the worst of codes 8 (90.0 deg), 512 (80.6 deg) and 1015 (80.7 deg) on the extraction. The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code.
 
-The wake bench also prints how far out rises before vdd reaches 3.0 V on a supply ramp, which no row holds. At code 64 on the 10 us ramp it reaches 402, 494 and 270 mV above its final value at tt, ss_cold and ff_hot, near vdd = 1.9 V, as the bias turns on. The step bench prints the full-scale settling (2.98, 2.90 and 3.47 us on 8 to 1015 and back) and the carry's peak (11.3, 9.1 and 13.0 mV), and the psrr bench the lowest rejection up to 10 MHz (39.2, 38.2 and 40.6 dB) and code 64 at 100 kHz (64.5, 67.5 and 60.5 dB).
+The wake bench also prints how far out rises before vdd reaches 3.0 V on a supply ramp, which no row holds. At code 64 on the 10 us ramp it reaches 402, 494 and 269 mV above its final value at tt, ss_cold and ff_hot, near vdd = 1.9 V, as the bias turns on. The step bench prints the full-scale settling (2.98, 2.90 and 3.47 us on 8 to 1015 and back) and the carry's peak (4.8, 5.4 and 5.1 mV), and the psrr bench the lowest rejection up to 10 MHz (39.0, 38.1 and 40.5 dB) and code 64 at 100 kHz (64.4, 67.5 and 60.4 dB).
 
-Against the first design, some figures moved with the repairs. The 60 uA output stage and the smaller input pair raised INL at ff_hot from 0.106 to 0.173 LSB and noise at tt from 12.1 to 13.2 uV, and the supply current from 160.4 to 181.7 uA. Holding the output gate high in power-down lets code 8 take about 10 us to settle after pd release, where the output stage has least gain, so the function bench, which reads code 8 10 us after release, moved from 0.063 to 0.338 LSB at tt.
+Against the first design, the 60 uA output stage and the smaller input pair raised INL at ff_hot and noise at tt, and the supply current from 160.4 to 181.7 uA. Holding the output gate high in power-down lets code 8 take about 10 us to settle after pd release, where the output stage has least gain, so the function bench, which reads code 8 10 us after release, reads 0.347 LSB at tt where the first design read 0.063 LSB.
 
-The crossings of process, supply, temperature and passives outside the CI corners are in doc/crossings.md, made by `make crossings` on the schematic after the repairs. Two cases are not met there and stand in signoff/pending. Row function reads 1.095 LSB at ff, 3.6 V, 125 C with worst-case passives, since code 8 has not settled 10 us after pd release (doc/failures/code8-settling-after-release.md). The wake bench's slow ramp at code 512 stops with a time step too small at ff, 3.6 V, -40 C, which leaves the wake row without a figure there (doc/failures/wake-ramp-convergence.md). At ss, 3.0 V and 125 C the bit switches reach 37.8 ohm, and row inl_ss_hot keeps that case in CI (0.180 LSB on the extraction).
+The crossings of process, supply, temperature and passives outside the CI corners are in doc/crossings.md, made by `make crossings` on the schematic before the core was redrawn. Two cases are not met there and stand in signoff/pending. Row function reads 1.095 LSB at ff, 3.6 V, 125 C with worst-case passives, since code 8 has not settled 10 us after pd release (doc/failures/code8-settling-after-release.md). The wake bench's slow ramp at code 512 stops with a time step too small at ff, 3.6 V, -40 C, which leaves the wake row without a figure there (doc/failures/wake-ramp-convergence.md). At ss, 3.0 V and 125 C the bit switches are weakest, and row inl_ss_hot keeps that case in CI (0.188 LSB on the extraction).
 
 Rows and parts still open are listed with their reasons in signoff/pending.
 

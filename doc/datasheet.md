@@ -114,54 +114,55 @@ The model bench fits every parameter at each corner and writes its card into mod
 
 ## Results
 
-Every figure comes from ngspice with the kit's models. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The schematic figures come from `signoff sim signoff/thistle.toml BENCH --corner C --samples 0 --schematic`, with BENCH the row's bench, where every block is a schematic without wire loads. The extracted figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
+Every figure comes from ngspice with the kit's models, in one clean-clone CI run of `make test` on the redrawn core. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The blocks figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro figures come from `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
 
-| Row | Bench | Limit | Schematic | Extracted | Model |
+| Row | Bench | Limit | Blocks | Macro | Model |
 |---|---|---|---|---|---|
-| INL after calibration, inl_lsb | linearity | at most 1.0 LSB | 0.093, 0.073, 0.173 | 0.093, 0.073, 0.173 | 0.033, 0.037, 0.025 |
-| DNL after calibration, dnl_lsb | linearity | at most 0.75 LSB | 0.052, 0.066, 0.034 | 0.052, 0.066, 0.034 | 0.047, 0.061, 0.024 |
-| smallest step, step_min_lsb | linearity | 0 LSB or more | 0.972, 0.973, 0.967 | 0.972, 0.973, 0.967 | - |
-| function, track_lsb | function | at most 1.0 LSB | 0.232, 0.092, 0.245 | 0.338, 0.190, 0.326 | - |
-| noise, noise_uv | noise | at most 40 uV | 13.2, 11.8, 15.0 | 13.2, 11.8, 15.0 | 12.9, 11.6, 14.7 |
-| phase margin, pm_deg | loop | at least 55 deg | 80.6, 82.4, 77.6 | 80.6, 82.4, 77.6 | - |
-| wake, wake_us | wake | at most 20 us | 1.53, 1.97, 1.11 | 1.63, 2.07, 1.20 | - |
-| startup, start_us | startup | at most 10 us | 0.26, 0.33, 0.24 | 0.31, 0.36, 0.31 | - |
-| wake overshoot, overshoot_mv | wake | at most 6 mV | 1.78, 1.61, 1.89 | 1.39, 1.21, 1.48 | - |
-| settling, settle_us | step | at most 2 us | 0.53, 0.72, 0.36 | 0.53, 0.72, 0.37 | - |
-| step overshoot, step_overshoot_mv | step | at most 6 mV | 0.026, 0.017, 0.332 | 0.028, 0.019, 0.065 | - |
-| carry glitch, glitch_nvs, pending | step | at most 1 nV s | 0.97, 0.87, 0.98 | 1.16, 1.08, 1.17 | - |
-| supply rejection at 100 kHz, psrr_100k_db | psrr | at least 40 dB | 59.9, 62.0, 56.4 | 62.6, 64.4, 59.1 | - |
-| supply rejection at 1 MHz, psrr_1m_db, stretch | psrr | at least 30 dB | 56.9, 52.9, 59.8 | 57.4, 53.1, 65.6 | - |
-| model against transistors, error_lsb | model | at most 0.25 LSB | not run | 0.097, 0.102, 0.130 | - |
-| largest trim step, trim_step_max_lsb | model | at most 0.3 LSB | not run | 0.262, 0.262, 0.262 | - |
-| smallest trim step, trim_step_min_lsb | model | at least 0.2 LSB | not run | 0.247, 0.247, 0.247 | - |
-| power-down current at ff_hot, ipd_ua | pdcurrent | at most 1 uA | 0.019 | 0.013 | - |
-| supply plus reference at tt, iq_ua | current | at most 400 uA | 181.7 | 181.7 | - |
-| INL, DNL and smallest step on 16 mismatch samples at tt | linearity | 1.0, 0.75, 0 LSB | not run | 0.309, 0.464, 0.536 | - |
+| INL after calibration, inl_lsb | linearity | at most 1.0 LSB | 0.095, 0.071, 0.184 | - | 0.031, 0.035, 0.023 |
+| DNL after calibration, dnl_lsb | linearity | at most 0.75 LSB | 0.048, 0.062, 0.037 | - | 0.043, 0.057, 0.026 |
+| smallest step, step_min_lsb | linearity | 0 LSB or more | 0.969, 0.970, 0.963 | - | - |
+| function, track_lsb | function | at most 1.0 LSB | 0.347, 0.190, 0.328 | 0.344, 0.194, 0.331 | - |
+| noise, noise_uv | noise | at most 40 uV | 13.2, 11.8, 15.0 | - | 12.9, 11.6, 14.7 |
+| phase margin, pm_deg | loop | at least 55 deg | 80.6, 82.4, 77.5 | - | - |
+| wake, wake_us | wake | at most 20 us | 1.63, 2.07, 1.20 | - | - |
+| startup, start_us | startup | at most 10 us | 0.31, 0.36, 0.31 | - | - |
+| wake overshoot, overshoot_mv | wake | at most 6 mV | 1.40, 1.21, 1.48 | - | - |
+| settling, settle_us | step | at most 2 us | 0.53, 0.72, 0.37 | - | - |
+| step overshoot, step_overshoot_mv | step | at most 6 mV | 0.029, 0.019, 0.065 | - | - |
+| carry glitch, glitch_nvs | step | at most 1 nV s | 0.495, 0.644, 0.462 | 0.495, 0.647, 0.465 | - |
+| supply rejection at 100 kHz, psrr_100k_db | psrr | at least 40 dB | 62.6, 64.4, 59.1 | - | - |
+| supply rejection at 1 MHz, psrr_1m_db, stretch | psrr | at least 30 dB | 57.4, 53.1, 66.0 | - | - |
+| model against transistors, error_lsb | model | at most 0.25 LSB | 0.099, 0.098, 0.135 | - | - |
+| largest trim step, trim_step_max_lsb | model | at most 0.3 LSB | 0.262, 0.262, 0.262 | - | - |
+| smallest trim step, trim_step_min_lsb | model | at least 0.2 LSB | 0.247, 0.247, 0.247 | - | - |
+| power-down current at ff_hot, ipd_ua | pdcurrent | at most 1 uA | 0.015 | - | - |
+| supply plus reference at tt, iq_ua | current | at most 400 uA | 181.7 | - | - |
+| INL, DNL and smallest step on 16 mismatch samples at tt | linearity | 1.0, 0.75, 0 LSB | 0.231, 0.337, 0.663 | - | - |
+| INL at ss, 3.0 V, 125 C, inl_ss_hot | linearity | at most 1.0 LSB | 0.188 | - | - |
 
-The model column comes from the model bench in `signoff run signoff/thistle.toml`, which fits model/thistle_dac.va to the three extracted blocks at each corner and runs the compiled model. Its INL and DNL follow the model's own calibration at the corner, where the transistor figures hold words found at 3.3 V and 27 C. Its noise is the compiled model's .noise over the same band. The model has no bias start-up, supply current or loop of its own, so those rows have no model figure. The model row and the trim step rows judge the fit and are shown in the extracted column, where CI runs them. The trim steps of bits 6 to 9 are 0.262, 0.254, 0.249 and 0.247 LSB at tt and move by under 0.001 LSB over the corners.
+The model column comes from the model bench in `signoff run signoff/thistle.toml`, which fits model/thistle_dac.va to the three extracted blocks at each corner and runs the compiled model. Its INL and DNL follow the model's own calibration at the corner, where the transistor figures hold words found at 3.3 V and 27 C. Its noise is the compiled model's .noise over the same band. The model has no bias start-up, supply current or loop of its own, so those rows have no model figure. The model row and the trim step rows judge the fit and are shown in the blocks column, where CI runs them. The trim steps of bits 6 to 9 are 0.262, 0.254, 0.249 and 0.247 LSB at tt and move by under 0.001 LSB over the corners.
 
-Row glitch is not met yet. On the carry from 512 to 511 the core's bit drivers connect bits 0 to 8 to vref before bit 9 lets go, and the ladder node's jump reaches out with a peak of 11.3, 9.1 and 13.0 mV on the extraction. The drivers are redrawn with break-before-make timing when the core is redrawn.
+The drivers break before they make, so the carry from 511 to 512 and back no longer drives the ladder node from vref and vss at once. The carry's peak at out is 4.8, 5.4 and 5.1 mV on the blocks.
 
 Each drawn block meets its own row on its extraction alone, with zero DRC errors and an LVS match.
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
-| signoff/thistle_core.toml | core_inl, INL at the ladder node | at most 1.0 LSB | 0.047 | 0.044 | 0.039 | 251,540 um2 |
+| signoff/thistle_core.toml | core_inl, INL at the ladder node | at most 1.0 LSB | 0.047 | 0.043 | 0.041 | 83,766 um2 |
 | signoff/thistle_buffer.toml | buffer_pm | at least 55 deg | 80.5 | 82.3 | 77.5 | 9,816 um2 |
 | signoff/thistle_bias.toml | bias_startup | at most 10 us | 0.31 | 0.36 | 0.31 | 6,149 um2 |
 
-Before calibration the 16 samples of `signoff run signoff/thistle.toml` reach 0.921 LSB of INL and 1.79 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16.
+Before calibration the 16 samples of `signoff run signoff/thistle.toml` reach 0.988 LSB of INL and 1.80 LSB of DNL, so the calibration is what brings DNL within its limit. Without mismatch the trim keeps every word at 16.
 
 These printed figures of the same run are held by no row.
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| out above its final value before vdd reaches 3.0 V, powerup_excursion_mv | wake | 402 mV at 1.88 V | 494 mV at 1.85 V | 270 mV at 1.89 V |
+| out above its final value before vdd reaches 3.0 V, powerup_excursion_mv | wake | 402 mV at 1.88 V | 494 mV at 1.85 V | 269 mV at 1.88 V |
 | settling 8 to 1015 and back to 0.5 LSB, settle_fs_us | step | 2.98 us | 2.90 us | 3.47 us |
-| carry peak, glitch_peak_mv | step | 11.3 mV | 9.1 mV | 13.0 mV |
-| lowest rejection up to 10 MHz, codes 512 and 1015, psrr_min_db | psrr | 39.2 dB | 38.2 dB | 40.6 dB |
-| rejection at 100 kHz at code 64, psrr_100k_code64_db | psrr | 64.5 dB | 67.5 dB | 60.5 dB |
+| carry peak, glitch_peak_mv | step | 4.8 mV | 5.4 mV | 5.1 mV |
+| lowest rejection up to 10 MHz, codes 512 and 1015, psrr_min_db | psrr | 39.0 dB | 38.1 dB | 40.5 dB |
+| rejection at 100 kHz at code 64, psrr_100k_code64_db | psrr | 64.4 dB | 67.5 dB | 60.4 dB |
 
 ## Gain error and offset
 
@@ -171,11 +172,11 @@ The gain error has a nominal part fixed by the calibration technique. At word 16
 
 | Run of `signoff run signoff/thistle.toml`, extracted blocks | gain_error_pct | offset_mv |
 |---|---|---|
-| tt | -1.602 | 0.039 |
-| ss_cold | -1.599 | 0.020 |
-| ff_hot | -1.612 | 0.104 |
-| ss, 3.0 V, 125 C (row inl_ss_hot) | -1.615 | 0.116 |
-| 16 mismatch samples at tt | -1.832 to -1.295 | -1.027 to 1.335 |
+| tt | -1.602 | 0.048 |
+| ss_cold | -1.599 | 0.026 |
+| ff_hot | -1.613 | 0.123 |
+| ss, 3.0 V, 125 C (row inl_ss_hot) | -1.616 | 0.131 |
+| 16 mismatch samples at tt | -1.922 to -1.318 | -0.861 to 0.804 |
 
 The spread of the gain error over the samples comes from resistor mismatch, since the calibration sets each trimmed bit against the untrimmed bits and not against vref. The offset's spread is the buffer's.
 

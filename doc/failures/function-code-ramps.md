@@ -8,4 +8,4 @@ Each code change was a 1 ns ramp of codeval, which the pins' sources read throug
 
 ## Fix
 
-Each code change now takes 1 ps, so that a pin's source goes straight to its new level and its 5 ns edge comes from the pin's RC alone. On the three extracted blocks at tt the settled values, and so track_lsb (0.347 LSB), are unchanged to the printed digit, and two runs side by side took 90 s against 126 s. The flat macro's run at ss_cold then took 508 s on its own, still most of the configuration's budget.
+Each code change now takes 1 ps, so that a pin's source goes straight to its new level and its 5 ns edge comes from the pin's RC alone. On the three extracted blocks at tt the settled values, and so track_lsb (0.347 LSB), are unchanged to the printed digit, and two runs side by side took 90 s against 126 s. The flat macro's run at ss_cold then took 508 s on its own, still most of the configuration's budget, and doc/failures/small-pivots.md gives the larger cause.
