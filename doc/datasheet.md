@@ -114,7 +114,7 @@ The model bench fits every parameter at each corner and writes its card into mod
 
 ## Results
 
-Every figure comes from ngspice with the kit's models, in one clean-clone CI run of `make test` on the redrawn core. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The blocks figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro figures come from `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
+Every figure comes from ngspice with the kit's models, in the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The blocks figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro figures come from `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
 
 | Row | Bench | Limit | Blocks | Macro | Model |
 |---|---|---|---|---|---|
