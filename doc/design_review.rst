@@ -75,7 +75,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R12, second review, case 2
      - Route resistors are ideal elements, which fail LVS once the core is drawn, and a capacitance-only extraction drops route resistance from the INL runs.
      - high
-     - The core's and the macro's schematics have lost their estimated resistors and capacitors. Every bench puts the shared vref and vss resistances, from the macro's pins to the core's star points, in series at the pins, read from build/layout/thistle_dac_routes.spice, which layout/thistle_dac.tcl writes from its own routes and the core's report. The buffer and the bias return to the vss pin on a route of their own, which the decks that place the blocks apart put in series with their vss.
+     - The core's and the macro's schematics have lost their estimated resistors and capacitors. Every bench puts the shared vref and vss resistances, from the macro's pins to the core's star points, in series at the pins, read from build/layout/thistle_dac_routes.spice, which layout/thistle_dac.tcl writes from its own routes and the core's report. The buffer and the bias return to the vss pin on a route of their own, which the decks that place the blocks apart put in series with their vss. Only those decks keep the 20 fF estimate of the ibias wiring; the benches of signoff/thistle.toml that hold the whole macro have no node for it, and the flat macro's extraction in signoff/thistle_dac.toml carries the drawn wiring instead.
      - LVS of thistle_core, test routes-2.3 and routes-2.4, and every bench on the extraction.
    * - R14
      - A whole-DAC code sweep takes minutes.
@@ -96,7 +96,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - On the carry 512 to 511 the ladder node jumps 38.8 mV and out 10.9 mV, 1.16 nV s, since bits 0 to 8 reach vref before bit 9 lets go.
      - medium
      - Each side of a leg has its own gate pair, driven with the core's redrawing in schematic and layout alike (R22). Each side turns off through a strong pull-down and on through a weak pull-up, with no loop, so it lets go before the other side makes. DC code sweeps stay fast once the buffer and the bias no longer share the core's vss route (doc/failures/driver-dc-sweep.md).
-     - Row glitch from the step bench on the three extracted blocks (0.49, 0.64 and 0.46 nV s at tt, ss_cold and ff_hot in `signoff sim`), and the same row of signoff/thistle_dac.toml on the macro's flat extraction.
+     - Row glitch from the step bench on the three extracted blocks (0.495, 0.644 and 0.462 nV s at tt, ss_cold and ff_hot), and the same row of signoff/thistle_dac.toml on the macro's flat extraction (0.495, 0.647 and 0.465 nV s), both in the clean-clone CI run of 2b87b51.
    * - R17
      - vdd to out gave 43 dB at 100 kHz and 23 dB at 1 MHz at code 512.
      - high
@@ -125,7 +125,7 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R22
      - A repair or fault aimed at the schematic of a drawn block does nothing.
      - high
-     - tests/faults/dead_bias.patch changes the bias's schematic and its layout script alike, with a build step, and is aimed at the startup bench. attenuator8_short patches the core's schematic and its PCell table. The drivers' repair waits for the core's redrawing.
+     - tests/faults/dead_bias.patch changes the bias's schematic and its layout script alike, with a build step, and is aimed at the startup bench. attenuator8_short patches the core's schematic and its PCell table. The drivers' repair came with the core's redrawing, in the schematic and the layout script alike, and layout_leg_half and attenuator8_short were carried to the new script.
      - Faults dead_bias and attenuator8_short in signoff/thistle.toml, and layout_leg_half in signoff/thistle_core.toml.
    * - R23
      - Overshoot was held only on pd release, while the product wakes by power-up.

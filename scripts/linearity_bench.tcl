@@ -94,7 +94,7 @@ proc bench::Routes {} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    foreach name {route_vref_ohm route_vss_ohm} {
+    foreach name {route_vref_ohm route_vss_ohm route_vss_analog_ohm} {
         if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
                 || ![string is double -strict $value] || $value < 0} {
             error "route report $path gives no value for $name"
