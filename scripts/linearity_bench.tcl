@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts calibrate.tcl]
+source [file join $root trim calibrate.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root scripts dc_netlist.tcl]
 

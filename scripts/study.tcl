@@ -3,7 +3,7 @@ package require math::special
 
 set study_scripts [file dirname [file normalize [info script]]]
 source [file join $study_scripts ladder_lengths.tcl]
-source [file join $study_scripts calibrate.tcl]
+source [file join [file dirname $study_scripts] trim calibrate.tcl]
 source [file join $study_scripts linearity.tcl]
 
 namespace eval study {
@@ -813,7 +813,7 @@ proc study::write_page {study} {
     lappend out "- Each draw is seeded by `expr {srand(seed)}` and gives every rppd unit of the array its own factor 1 + sigma \u00d7 z, with z a Box-Muller Gaussian and sigma the kit's matching, 0.015 um / sqrt(W L)."
     lappend out "- The factors multiply the elements of the nodal network in scripts/ladder_lengths.tcl, with its series resistors sized as the layout uses them, switches and routes at their nominal values. Each R of the main ladder is one unit and each 2R two (a trimmed leg's halves are one unit each), and every unit is drawn on its own."
     lappend out [format "- From each draw we take the model's parameters. The ten weights are V(2^bit) / vref of the nodal solution at words 16, and each trim step comes from words 0 and 31. The model sums the weights, while the nominal network departs from that sum by up to %.3f LSB at its major carries, since each bit switch differs between its vref and vss sides." [dict get $study departure]]
-    lappend out "- Each setting is calibrated by calibrate::trim of scripts/calibrate.tcl, whose measure evaluates the model at the words and codes it asks for. Bits that are not trimmed stay at their centre word. An NC-bit ladder keeps the attenuator, so its span stays near 8 LSB, its step is the 5-bit step times 32 / 2^NC and its words run from 0 to 2^NC \u2212 1 about 2^(NC \u2212 1)."
+    lappend out "- Each setting is calibrated by calibrate::trim of trim/calibrate.tcl, whose measure evaluates the model at the words and codes it asks for. Bits that are not trimmed stay at their centre word. An NC-bit ladder keeps the attenuator, so its span stays near 8 LSB, its step is the 5-bit step times 32 / 2^NC and its words run from 0 to 2^NC \u2212 1 about 2^(NC \u2212 1)."
     lappend out "- INL and DNL are endpoint-fit over codes $study::first_code to $study::last_code by linearity::analyse of scripts/linearity.tcl, with vref at $design::vref V and the offset at 0. A draw is monotonic when its smallest step is above 0."
     lappend out "- No draw is dropped. A word at 0 or at the top of its ladder is counted as out of range and its draw stays in every figure. A calibration that fails counts as infinite INL and DNL, and [expr {$failed ? "$failed calibrations failed in this run" : "none failed in this run"}]."
     lappend out ""

@@ -9,7 +9,7 @@ We studied how the INL and DNL after calibration depend on the calibration lengt
 - Each draw is seeded by `expr {srand(seed)}` and gives every rppd unit of the array its own factor 1 + sigma × z, with z a Box-Muller Gaussian and sigma the kit's matching, 0.015 um / sqrt(W L).
 - The factors multiply the elements of the nodal network in scripts/ladder_lengths.tcl, with its series resistors sized as the layout uses them, switches and routes at their nominal values. Each R of the main ladder is one unit and each 2R two (a trimmed leg's halves are one unit each), and every unit is drawn on its own.
 - From each draw we take the model's parameters. The ten weights are V(2^bit) / vref of the nodal solution at words 16, and each trim step comes from words 0 and 31. The model sums the weights, while the nominal network departs from that sum by up to 0.044 LSB at its major carries, since each bit switch differs between its vref and vss sides.
-- Each setting is calibrated by calibrate::trim of scripts/calibrate.tcl, whose measure evaluates the model at the words and codes it asks for. Bits that are not trimmed stay at their centre word. An NC-bit ladder keeps the attenuator, so its span stays near 8 LSB, its step is the 5-bit step times 32 / 2^NC and its words run from 0 to 2^NC − 1 about 2^(NC − 1).
+- Each setting is calibrated by calibrate::trim of trim/calibrate.tcl, whose measure evaluates the model at the words and codes it asks for. Bits that are not trimmed stay at their centre word. An NC-bit ladder keeps the attenuator, so its span stays near 8 LSB, its step is the 5-bit step times 32 / 2^NC and its words run from 0 to 2^NC − 1 about 2^(NC − 1).
 - INL and DNL are endpoint-fit over codes 8 to 1015 by linearity::analyse of scripts/linearity.tcl, with vref at 1.2 V and the offset at 0. A draw is monotonic when its smallest step is above 0.
 - No draw is dropped. A word at 0 or at the top of its ladder is counted as out of range and its draw stays in every figure. A calibration that fails counts as infinite INL and DNL, and none failed in this run.
 
