@@ -649,7 +649,6 @@ proc trimflow::FilePart {part readings problem output records noise} {
     lassign [begin $part $noise] state event
     set used [dict create]
     set short {}
-    set last 0
     while {1} {
         set setting [Drive $state $event $output]
         if {$setting eq ""} {
@@ -672,7 +671,9 @@ proc trimflow::FilePart {part readings problem output records noise} {
             }
             return incomplete
         }
+        # A trim error names the last line of the setting taken last.
         set sum 0.0
+        set last 0
         foreach reading [dict get $readings $setting] {
             lassign $reading number volts
             dict set used $number 1
