@@ -3,7 +3,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] calibrate.tcl]
 
 namespace eval trimflow {
-    namespace export begin answer sized_repeats verify_codes record_line decode_record
+    namespace export begin answer run_part sized_repeats record_line decode_record
 
     variable trimmed {9 8 7 6}
     variable nominal 16
@@ -16,12 +16,11 @@ namespace eval trimflow {
     variable most_repeats 64
     variable tolerance 1e-9
 
-    # The largest noise of one averaged setting at which the flow's words keep
-    # INL within 0.05 LSB of noiseless words on every one of 500 model draws
-    # (the sizing table of doc/trimflow.md, made by make trimflow).
+    # The largest averaged noise of a setting at which the mean and the worst
+    # INL over 500 model draws stay within 0.05 LSB of the noiseless flow's,
+    # from the sizing table of the trim flow's record (make trimflow). Single
+    # draws lose more, since bit 9's target carries 11.5 times this noise.
     variable sigma_setting 30e-6
-
-    variable parts [dict create]
     variable serial 0
 }
 
@@ -46,7 +45,7 @@ proc trimflow::sized_repeats {noise} {
 
 proc trimflow::sizing_note {noise repeats} {
     variable sigma_setting
-    format "repeats %d: %.1f uV rms an acquisition, %.1f uV averaged, within the %.1f uV a setting at which 500 model draws keep INL within 0.05 LSB of noiseless words" \
+    format "repeats %d: %.1f uV rms an acquisition, %.1f uV averaged, within the %.1f uV a setting at which the mean and worst INL of 500 model draws stay within 0.05 LSB of the noiseless flow's" \
         $repeats [expr {1e6 * $noise}] [expr {1e6 * $noise / sqrt($repeats)}] [expr {1e6 * $sigma_setting}]
 }
 
@@ -159,12 +158,12 @@ proc trimflow::Figures {volts_of} {
 
 # Each bit's word is chosen alone, so a set with some words back at 16 can
 # predict better linearity. Every such set is scored by its worst predicted
-# INL and DNL as fractions of their limits, and a set with more words at 16
-# wins a tie.
+# INL, and a set with more words at 16 wins a tie. Score by INL alone: adding
+# DNL as a fraction of its limit raised the worst INL of the model's 500-draw
+# record from 0.241 to 0.272 LSB, since the prediction takes bits 0 to 5 as
+# ideal.
 proc trimflow::KeepNominal {readings lsb_ref chosen} {
     variable nominal
-    variable inl_limit
-    variable dnl_limit
     variable tolerance
 
     set moved [lmap bit {9 8 7 6} {
@@ -182,7 +181,7 @@ proc trimflow::KeepNominal {readings lsb_ref chosen} {
             }
         }
         lassign [Figures [list trimflow::Predict $readings $lsb_ref $words]] inl dnl
-        set score [expr {max($inl / $inl_limit, $dnl / $dnl_limit)}]
+        set score $inl
         if {$best eq "" || $score < $best_score - $tolerance
                 || (abs($score - $best_score) <= $tolerance && $kept > $best_kept)} {
             set best $words
@@ -234,15 +233,9 @@ proc trimflow::Measure {state words codes} {
     }
 }
 
-proc trimflow::Ends {readings bit} {
-    variable nominal
-    list [Contribution $readings $bit 0] [Contribution $readings $bit $calibrate::last_word]
-}
-
 proc trimflow::Search {state} {
     upvar #0 $state part
     variable nominal
-    variable trimmed
 
     set result [calibrate::trim [list trimflow::Measure $state]]
     set readings [dict get $part search]
@@ -322,7 +315,6 @@ proc trimflow::Verify {state} {
 # answer, and a measure event is answered with one acquisition in volts.
 proc trimflow::Run {state} {
     upvar #0 $state part
-    variable nominal
 
     yield [list repeats [dict get $part repeats] [sizing_note [dict get $part noise] [dict get $part repeats]]]
     set stage search
@@ -364,20 +356,19 @@ proc trimflow::answer {state value} {
 # trim7 trim6 code) with one acquisition. Returns the part's outcome.
 proc trimflow::run_part {part noise command} {
     lassign [begin $part $noise] state event
-    while {1} {
-        switch -- [lindex $event 0] {
-            measure {
+    try {
+        while {[lindex $event 0] ne "done"} {
+            set value ""
+            if {[lindex $event 0] eq "measure"} {
                 set value [{*}$command [lrange $event 1 end]]
             }
-            done {
-                return [finish $state]
-            }
-            default {
-                set value ""
-            }
+            set event [answer $state $value]
         }
-        set event [answer $state $value]
+    } on error {message options} {
+        finish $state
+        return -options $options $message
     }
+    finish $state
 }
 
 proc trimflow::outcome {state} {

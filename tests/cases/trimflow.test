@@ -91,8 +91,8 @@ set mismatch_record "12 18 13 21 01100100100110110101"
 # The MSB aims at 512 LSB_ref, which carries the noise of codes 64 and 127
 # times 512 / 63, 0.2 LSB at 20 uV a setting, so noise picks the MSB word of
 # a 0.25 LSB step. For noise, the MSB moves 2 LSB a word, which leaves its
-# target 5 sigma from the next decision at 20 uV and 3.5 sigma at 50 uV over
-# three acquisitions, and the words are again 12 18 13 21.
+# target 5 sigma from the next decision at 20 uV and 3 sigma at 0.84 of the
+# flow's sigma_setting a setting, and the words are again 12 18 13 21.
 set broad [spec step {9 2.0 8 0.25 7 0.25 6 0.25} error {9 8.0 8 -0.5 7 0.75 6 -1.25}]
 
 # With noise no reading lands on a target, so the search measures a neighbour
@@ -332,11 +332,12 @@ test flow-2.1 {seeded 20 uV meter noise gives the same words and record} -body {
 } -result [list 0 {repeats 1} {12 18 13 21} {bin pass} $broad_readings \
     "record N1 $mismatch_record pass $broad_readings"]
 
-test flow-2.2 {50 uV noise asks every setting three times in a row} -body {
-    # (50 / 30)^2 = 2.78, so three acquisitions bring it to 28.9 uV.
+test flow-2.2 {noise of 1.45 sigma_setting asks every setting three times in a row} -body {
+    # 1.45^2 = 2.1, so three acquisitions bring it to 0.84 sigma_setting.
     expr {srand(7)}
-    lassign [session {--noise 50e-6} \
-        [list [list part N2 [list noisy [list ladder $broad] 50e-6]]]] status transcript
+    set noise [expr {1.45 * $trimflow::sigma_setting}]
+    lassign [session [list --noise $noise] \
+        [list [list part N2 [list noisy [list ladder $broad] $noise]]]] status transcript
     set settings [measures $transcript]
     set runs {}
     foreach {one two three} $settings {
@@ -345,7 +346,8 @@ test flow-2.2 {50 uV noise asks every setting three times in a row} -body {
     list $status [lsort -unique $runs] [llength [lsort -unique $settings]] \
         [lindex $transcript 1] {*}[outcome $transcript]
 } -result [list 0 1 $broad_readings \
-    [format "repeats 3: 50.0 uV rms an acquisition, 28.9 uV averaged, within the %.1f uV a setting at which 500 model draws keep INL within 0.05 LSB of noiseless words" \
+    [format "repeats 3: %.1f uV rms an acquisition, %.1f uV averaged, within the %.1f uV a setting at which the mean and worst INL of 500 model draws stay within 0.05 LSB of the noiseless flow's" \
+        [expr {1.45e6 * $trimflow::sigma_setting}] [expr {1.45e6 * $trimflow::sigma_setting / sqrt(3)}] \
         [expr {1e6 * $trimflow::sigma_setting}]] \
     {12 18 13 21} {bin pass} [expr {3 * $broad_readings}] \
     "record N2 $mismatch_record pass [expr {3 * $broad_readings}]"]
@@ -397,7 +399,7 @@ test file-1.4 {repeated readings of a setting are averaged} -body {
 } -result {{0 7 {record L1 7 17 11 17 00111100010101110001 pass 32}} {3 6 {}} {3 8 {}}}
 
 test file-1.5 {settings with fewer readings than the noise asks for are noted} -body {
-    lassign [entry --noise 50e-6 [write file_noted.txt "part L1\n$linear_verified"]] status lines
+    lassign [entry --noise [expr {1.45 * $trimflow::sigma_setting}] [write file_noted.txt "part L1\n$linear_verified"]] status lines
     list $status [first $lines "note:*"] [first $lines "record *"]
 } -result {0 {note: 31 settings have fewer readings than the 3 that the meter noise asks for} {record L1 7 17 11 17 00111100010101110001 pass 31}}
 
