@@ -2,7 +2,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model calibrate function test unit routes signoff sim lengths crossings study plots gradient layout extract layout-plot clean
+.PHONY: all model calibrate function test unit routes signoff sim lengths crossings study trimflow plots gradient layout extract layout-plot clean
 
 # MAIN JOB
 all: model calibrate function
@@ -61,6 +61,11 @@ lengths:
 # rewrites doc/study.md and doc/study.png.
 study:
 	tclsh scripts/study.tcl
+
+# The trim flow's record runs trim/flow.tcl over the study's draws and
+# rewrites doc/trimflow.md.
+trimflow:
+	tclsh scripts/trimflow_record.tcl
 
 # The gradient record of the drawn core and of the first drawing. The page
 # is written only when both drawings solve.
