@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root trim calibrate.tcl]
+source [file join $root trim flow.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root scripts dc_netlist.tcl]
 
@@ -10,7 +10,7 @@ namespace eval bench {
     variable trim_vdd 3.3
     variable trim_temp 27
     variable nominal_word 16
-    variable slots 8
+    variable slots 10
     variable supply_max 1e-3
     variable follow_max 10e-3
     variable bias_fraction 0.8
@@ -19,6 +19,8 @@ namespace eval bench {
     variable at output
     variable marker 0
     variable calls 0
+    variable meter_noise 20e-6
+    variable readings [dict create]
     variable pipe {}
     variable log {}
     variable buffer_low -1e-3
@@ -417,6 +419,107 @@ proc bench::Measure {words codes} {
     lmap point $points {dict get $point out}
 }
 
+# PRODUCTION TRIM
+
+# Box-Muller, one value per pair
+proc bench::Gaussian {} {
+    set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+    expr {$radius * cos(2.0 * acos(-1.0) * rand())}
+}
+
+# Settings are simulated once and kept, and each acquisition adds its own
+# meter noise. A .dc's first point costs as much as several further points,
+# so the codes that the flow asks for at one set of words are simulated
+# together: the scale and every trimmed bit's code at words 16, and the
+# verification codes at the fused words.
+proc bench::Acquire {setting fused} {
+    variable readings
+    variable meter_noise
+    variable nominal_word
+
+    if {![dict exists $readings $setting]} {
+        set words [lrange $setting 0 3]
+        set codes [list [lindex $setting 4]]
+        if {$words eq [lrepeat 4 $nominal_word]} {
+            set base $calibrate::base_code
+            set codes [lsort -unique -integer [concat $codes 64 127 $base \
+                [lmap bit $calibrate::trimmed {expr {$base + (1 << $bit)}}]]]
+        } elseif {$words eq $fused} {
+            set codes [lsort -unique -integer [concat $codes $trimflow::verify_codes]]
+        }
+        set codes [lmap code $codes {
+            if {[dict exists $readings [list {*}$words $code]]} continue
+            set code
+        }]
+        set volts [Measure [dict create 9 [lindex $words 0] 8 [lindex $words 1] 7 [lindex $words 2] 6 [lindex $words 3]] $codes]
+        foreach code $codes value $volts {
+            dict set readings [list {*}$words $code] $value
+        }
+    }
+    expr {[dict get $readings $setting] + $meter_noise * [Gaussian]}
+}
+
+# Run the production flow as its own process and answer it line by line as a
+# tester would. The words come from the fuse record that it writes.
+proc bench::Production {directory part} {
+    variable root
+    variable meter_noise
+
+    set records [file join $directory fuses.txt]
+    file delete $records
+    set command [list [info nameofexecutable] [file join $root trim flow.tcl] \
+        --noise $meter_noise --records $records]
+    set flow [open |[concat $command [list 2>@1]] r+]
+    fconfigure $flow -buffering line -translation lf
+    set log [open [file join $directory trimflow.log] w]
+    puts $flow "part $part"
+
+    set fused ""
+    set outcome [dict create]
+    try {
+        while {[gets $flow line] >= 0} {
+            puts $log $line
+            if {[regexp {^measure ((?:\d+ ){4}\d+)$} $line -> setting]} {
+                puts $flow [format %.9e [Acquire $setting $fused]]
+            } elseif {[regexp {^words ((?:\d+ ){3}\d+) fuses} $line -> words]} {
+                set fused $words
+            } elseif {[regexp {^verified INL (\S+) LSB and DNL (\S+) LSB} $line -> inl dnl]} {
+                dict set outcome verify_inl_lsb $inl
+                dict set outcome verify_dnl_lsb $dnl
+            } elseif {[regexp {^kept word 16 on bits (.*?):} $line -> bits]} {
+                dict set outcome kept [llength [split $bits ,]]
+            } elseif {[regexp {^bin (\S+)(.*)$} $line -> bin reason]} {
+                dict set outcome bin $bin
+                if {$bin eq "trim_error"} {
+                    error "the trim flow binned the part as trim_error:$reason"
+                }
+                close $flow w
+            }
+        }
+    } finally {
+        catch {close $flow}
+        close $log
+    }
+    if {![dict exists $outcome bin]} {
+        error "the trim flow ended without a bin; see trimflow.log"
+    }
+
+    if {![file readable $records]} {
+        error "the trim flow wrote no fuse record"
+    }
+    set channel [open $records r]
+    set lines [lsearch -all -inline -not -regexp [split [string trim [read $channel]] \n] {^#}]
+    close $channel
+    if {[llength $lines] != 1} {
+        error "the fuse record holds [llength $lines] parts, not 1"
+    }
+    set record [trimflow::decode_record [lindex $lines 0]]
+    if {[dict get $record part] ne $part} {
+        error "the fuse record is of part [dict get $record part], not $part"
+    }
+    dict merge $outcome $record
+}
+
 # SWEEP
 
 # Ladder voltage of every code, with the buffer's input held by vdrive.
@@ -587,13 +690,23 @@ proc bench::Run {} {
     Spice "save [join $probes]"
     set loaded [clock milliseconds]
 
-    # trim
+    # production trim with meter noise
     Condition $trim_vdd $trim_temp
     Link whole
     Idle
-    set result [calibrate::trim [namespace code Measure]]
+    # A mismatch sample seeds the meter's noise with its own seed, and the
+    # nominal run, which has none, with 0.
+    set seed 0
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed [Setting SIGNOFF_SEED]
+    }
+    if {![string is wide -strict $seed]} {
+        error "SIGNOFF_SEED is not an integer: '$seed'"
+    }
+    expr {srand($seed % 2147483647 + 1)}
+    set trim [Production $directory [Setting SIGNOFF_CORNER 0]_$seed]
     set trimmed [clock milliseconds]
-    set words [dict get $result words]
+    set words [dict get $trim words]
 
     # core and buffer apart at the corner
     Condition $vdd $temp
@@ -655,11 +768,21 @@ proc bench::Run {} {
     foreach bit {6 7 8 9} {
         lappend figures weight${bit}_lsb [dict get $weights $bit]
     }
-    lappend figures words_out_of_range [llength [dict get $result out_of_range]] \
+    set ends 0
+    foreach bit {6 7 8 9} {
+        if {[dict get $words $bit] in {0 31}} {
+            incr ends
+        }
+    }
+    lappend figures readings [dict get $trim readings] meter_seed $seed \
+        verify_inl_lsb [dict get $trim verify_inl_lsb] verify_dnl_lsb [dict get $trim verify_dnl_lsb] \
+        trim_pass [expr {[dict get $trim bin] eq "pass"}] \
+        kept_nominal [expr {[dict exists $trim kept] ? [dict get $trim kept] : 0}]
+    lappend figures words_out_of_range $ends \
         switch_vref_ohm $vref_side \
         offset_mv [dict get $fit offset_mv] gain_error_pct [dict get $fit gain_error_pct] \
         ibias_ua [expr {1e6 * $ibias}] ibias_nominal_ua [expr {1e6 * $nominal}] \
-        trim_calls $calls \
+        trim_simulations $calls \
         load_s [expr {($loaded - $start) / 1e3}] \
         trim_s [expr {($trimmed - $loaded) / 1e3}] \
         sweep_s [expr {($swept - $trimmed) / 1e3}] \
