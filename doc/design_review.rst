@@ -135,8 +135,8 @@ The plan was reviewed before design work, the first landed schematic was reviewe
    * - R24
      - The trim flow's reading budget, averaging rule and protocol contradict each other.
      - high
-     - Not covered yet. It belongs to the production trim flow, which comes after the assembled macro.
-     - Not yet covered.
+     - The production flow, trim/flow.tcl, drives the search of calibrate::trim. It reads each bit at word 16 with the scale, then at words 0 and 31, the predicted word and a neighbour, so a part costs 29 to 33 readings without repeats on a near-linear response, verification included, four more than the review counted since word 16 of each bit is read as well. A reading is one acquisition. Repeats are sized by their effect on INL over the 500-draw record, and line mode asks for each one. File mode averages repeated readings of a setting and uses what it needs from a larger file, so the 255-setting plan still serves the search. The fuse order is held by fuse records typed into the tests.
+     - Row trim_readings (at most 40 a part on the 16 mismatch samples of the linearity bench, which trims through the flow's line protocol at 20 uV rms meter noise), tests/cases/trimflow.test, fault fuse_order, and the record of doc/trimflow.md (`make trimflow`).
    * - R25
      - No CI time budget for three more configurations and two more extracted blocks.
      - medium

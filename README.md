@@ -1,6 +1,6 @@
 # Thistle-trim
 
-Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2. It sets the reference of a buck or LDO loop from a 1.2 V reference, on a 3.0 to 3.6 V supply from -40 to 125 C, with every device on sg13_hv. Its linearity comes from a digitally calibrated R-2R ladder. The four most significant legs are each split into two rppd halves, and a 5-bit calibration ladder referenced to that leg's switch node drives the midpoint through an attenuator, so one trim step moves the output by a quarter of an LSB (1.172 mV) and the trim follows its bit. A Tcl procedure finds the four trim words at 3.3 V and 27 C, and they are then held as static fuse-bank pins.
+Thistle-trim is a 10-bit voltage-output DAC hard macro for IHP SG13G2. It sets the reference of a buck or LDO loop from a 1.2 V reference, on a 3.0 to 3.6 V supply from -40 to 125 C, with every device on sg13_hv. Its linearity comes from a digitally calibrated R-2R ladder. The four most significant legs are each split into two rppd halves, and a 5-bit calibration ladder referenced to that leg's switch node drives the midpoint through an attenuator, so one trim step moves the output by a quarter of an LSB (1.172 mV) and the trim follows its bit. The production trim flow, trim/flow.tcl, finds the four trim words on the tester at 3.3 V and 27 C, verifies the part once its fuses are blown and writes its fuse record, and the words are then held as static fuse-bank pins.
 
 The macro is one GDS with its LEF abstract, 280.2 x 421.1 um (117,990 um2 by signoff's area figure), drawn by layout/thistle_dac.tcl from the three drawn blocks. The core fills the lower 304 um, with the bias and the buffer above it.
 
@@ -49,7 +49,7 @@ Each block is one hand-written SPICE file under ip/ and is drawn by a Magic scri
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). They come from the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The blocks columns are `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro columns are `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. Schematic figures were not rerun on the redrawn core.
+Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). They come from the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The blocks columns are `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro columns are `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C through the production flow, with 20 uV rms of meter noise, and sweeps at the corner with the words held. Its rows and figures come from `signoff sim signoff/thistle.toml linearity --corner tt --samples 16` and `--corner ss_cold,ff_hot --samples 0` at 86d1d92, which read the same as the CI run wherever the words stayed at 16. Schematic figures were not rerun on the redrawn core.
 
 | Row | Limit | tt blocks | ss_cold blocks | ff_hot blocks | tt macro | ss_cold macro | ff_hot macro |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,8 @@ Every figure below comes from ngspice with the kit's models at the corners of si
 | model against transistors, error_lsb | 0.25 LSB | 0.099 | 0.098 | 0.135 | | | |
 | largest trim step, trim_step_max_lsb | 0.3 LSB | 0.262 | 0.262 | 0.262 | | | |
 | smallest trim step, trim_step_min_lsb | 0.2 LSB | 0.247 | 0.247 | 0.247 | | | |
-| INL, DNL, smallest step on 16 mismatch samples | 1.0, 0.75, 0 LSB | 0.231, 0.337, 0.663 | | | | | |
+| INL, DNL, smallest step on 16 mismatch samples | 1.0, 0.75, 0 LSB | 0.249, 0.337, 0.663 | | | | | |
+| trim readings a part on 16 mismatch samples, trim_readings | 40 | 29 to 33 | | | | | |
 | INL at ss, 3.0 V, 125 C, inl_ss_hot | 1.0 LSB | | 0.188 | | | | |
 
 Each drawn block also meets its own row on its extraction alone, with zero DRC errors and an LVS match, and so does the assembled macro.
@@ -85,7 +86,7 @@ Each drawn block also meets its own row on its extraction alone, with zero DRC e
 | signoff/thistle_dac.toml | macro_function | 0.344 LSB | 0.194 LSB | 0.331 LSB | 117,992 um2 |
 | signoff/thistle_dac.toml | glitch | 0.495 nV s | 0.647 nV s | 0.465 nV s | |
 
-Before calibration the 16 samples reach 0.988 LSB of INL and 1.80 LSB of DNL, so the calibration is what brings DNL within its limit. On sample 7 the calibration leaves INL at 0.231 LSB and DNL at 0.291 LSB where words 16 give 0.155 and 0.136 LSB, since each bit's word is chosen alone. Without mismatch the trim keeps every word at 16. Gain error is -1.60% at tt, of which -1.5625% comes by construction (doc/datasheet.md gives its reason and spread). On the samples the output's offset spans -0.86 to 0.80 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
+Before calibration the 16 samples reach 0.988 LSB of INL and 1.80 LSB of DNL, so the calibration is what brings DNL within its limit. Each bit's word is chosen alone, and the flow's keep-16 rule acted on two samples. On sample 7 the search chose words 18, 17, 17 and 17 (bits 9 to 6), and the flow keeps all four at 16, which gives 0.155 and 0.136 LSB. The CI run at 2b87b51, which had no such rule, left INL at 0.231 LSB and DNL at 0.291 LSB there. On sample 1 it returns bit 9 from word 14 to 16, which gives 0.249 and 0.247 LSB where word 14 gives 0.329 and 0.443 LSB (the same bench with the rule removed in a scratch copy, not kept). Without mismatch the trim keeps every word at 16. The samples take 29 to 33 readings, and every one bins pass. Gain error is -1.60% at tt, of which -1.5625% comes by construction (doc/datasheet.md gives its reason and spread). On the samples the output's offset spans -0.86 to 0.80 mV. The vref side of the bit-9 switch reads 18.3, 20.0 and 20.2 ohm at tt, ss_cold and ff_hot.
 
 At tt the phase margin is the worst of codes 8 (90.0 deg), 512 (80.6 deg) and 1015 (80.7 deg) on the extraction. The supply current peaks at code 725, with the calibration words of bits 6 to 9 at 5, 11, 0 and 11, the words of highest current found at that code.
 
@@ -125,6 +126,14 @@ It then runs the compiled model in ngspice and compares it with the transistors 
 `make study` runs the model's equations over 500 resistor draws at the kit's rppd matching, with 0 to 4 trimmed MSBs and calibration ladders of 2 to 6 bits, beside the plan's yield bound and the paper's mean-INL formula adapted to an attenuated trim (doc/study.md). At the built four MSBs and 5 bits the mean INL after calibration is 0.135 LSB and the worst 0.241 LSB, and every draw meets the INL and DNL rows. Bit 9's error against the untrimmed bits' scale has a sigma of 0.90 LSB, where the plan estimated 0.5 LSB, so its span of about 4 LSB each way covers 4.4 sigma and the yield bound is 99.998%.
 
 At tt and ss_cold the model's largest departure comes with the words away from 16, at code 832. At ff_hot it comes at code 8 with either word set, where the buffer's output stage works at 9 mV and its error is not the model's offset and pole. A deliberate slip in tests/faults/attenuator8_short.patch draws and netlists bit 8's attenuator at 11R in place of 27R. The fitted step of bit 8 then reads 0.504 LSB at tt (`signoff sim` of bench model on a patched copy), and row trim_step_max fails, which `signoff run` checks as fault attenuator8_short. The other planted faults are a dead bias start-up (tests/faults/dead_bias.patch), drawn and netlisted alike so that LVS still matches, which the startup bench refuses, and a layout slip in the core (tests/faults/layout_leg_half.patch), which LVS catches.
+
+## Production trim
+
+The trim code lives in trim/, apart from the bench and document scripts, so that a test engineer finds it. trim/calibrate.tcl is the procedure, with its search (calibrate::trim), its choice of words (calibrate::choose) and the 255-setting blind plan. trim/flow.tcl is the production flow that a tester program drives line by line, or runs on a file of readings. It asks for one meter acquisition at a time, averages repeats sized from the meter's noise, keeps word 16 on any bit where its own readings predict no worse linearity, verifies the fused part at the carries of bits 6 to 9 and the end points, bins it and appends its fuse record. doc/datasheet.md gives the protocol, the bins and the record's format.
+
+The linearity bench trims every run through that protocol. It starts the flow as a process, answers each measure line from ngspice at 3.3 V and 27 C with a seeded meter noise of 20 uV rms added to each acquisition, and sweeps with the words decoded from the fuse record. The locked linearity rows on the 16 mismatch samples therefore judge the production flow, and our row trim_readings holds each sample to 40 acquisitions, verification included.
+
+`make trimflow` runs the flow over the 500 resistor draws of the calibration-length study through the model's equations at meter noise of 0, 20 and 100 uV rms, against the full plan's words and words 16, and sizes the averaging (doc/trimflow.md). The flow's planted fault, tests/faults/fuse_order.patch, writes and reads the fuse bits in reverse order, which a round trip cannot see and the fuse records typed into tests/cases/trimflow.test catch.
 
 ## Layout
 
@@ -167,14 +176,17 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Tcl 
 | `make gradient` | the ladder under a sheet-resistance gradient for the drawn core and its first drawing, written to doc/gradient.md |
 | `make lengths` | the nodal solution that sizes the ladder's resistor lengths |
 | `make study` | the model's INL after calibration against calibration length over random resistor draws, written to doc/study.md |
+| `make trimflow` | the production trim flow over 500 resistor draws of the model at three meter noises, written to doc/trimflow.md |
+| `tclsh trim/flow.tcl --noise V --records FILE` | the production trim flow for a tester, line by line, or on a file of readings given as its last argument |
 | `make plots` | the datasheet's plots in doc/plots/, from the last `signoff run` |
 
 .ci/run installs the Debian packages it uses and calls `make test`.
 
 ## Documents
 
-- doc/datasheet.md is the datasheet, with the calibration procedure as a tester runs it.
+- doc/datasheet.md is the datasheet, with the production trim flow as a test engineer runs it.
 - doc/study.md holds the calibration-length study.
+- doc/trimflow.md holds the production trim flow's record over 500 model draws.
 - doc/design_review.rst keeps the design review's findings with the test or run that covers each one.
 - doc/failures/ holds a short note on each design failure met, with its cause and fix.
 - doc/crossings.md holds the crossings run.

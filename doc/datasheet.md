@@ -61,42 +61,87 @@ The reference and the control pins must not rise ahead of vdd. The bit switches'
 
 ## Calibration
 
-We calibrate on the tester at 3.3 V and 27 C. The tester measures out at a list of trim word and code settings, and scripts/calibrate.tcl turns the readings into fuse words. Every figure is a difference of two codes, so the buffer's offset cancels:
+We trim each part on the tester at 3.3 V and 27 C with the production flow, trim/flow.tcl. The flow chooses every setting, asks the tester for one meter acquisition at a time, verifies the part once its fuses are blown, bins it and writes its fuse record. Every quantity that the search uses is a difference of two readings, so the buffer's offset cancels.
 
 - LSB_ref, the scale of the untrimmed bits 0 to 5, is (V(127) - V(64))/63 with every word at 16.
-- The contribution of bit b at word w is V(8 + 2^b) - V(8), with that word at w and the other three at 16.
-- The word of bit 9 brings its contribution nearest 512 LSB_ref, and full scale is then twice that contribution.
-- Each of bits 8, 7 and 6 takes the word that brings it nearest its binary share of that full scale.
+- The contribution of bit b at word w is V(8 + 2^b) - V(8), with that word at w and the other three at 16. Code 8 sets no trimmed bit, so its one reading at words 16 serves every contribution.
+- Bit 9 goes first. Its word brings its contribution nearest 512 LSB_ref, and full scale is then twice that contribution. Each of bits 8, 7 and 6 takes the word nearest its binary share of full scale.
+- Each bit is read at word 16 with the scale, then at words 0 and 31, then at the word that interpolation between the bracketing words predicts, and at a neighbour until two adjacent words bracket the target.
+- Each word is chosen alone, so the flow then predicts from its own readings, with bits 0 to 5 at LSB_ref each, the worst INL of every set that returns some of the chosen words to 16. Among the sets of lowest predicted INL it keeps the one with the most words at 16.
 
-The steps on the tester are these.
+### Line protocol
 
-1. `tclsh scripts/calibrate.tcl --plan > plan.txt` prints the settings, one a line as trim9 trim8 trim7 trim6 code.
-2. The tester measures out at each setting and appends it in volts as a sixth field. Spaces, tabs or commas separate the fields, # starts a comment and the lines may come in any order.
-3. `tclsh scripts/calibrate.tcl measured.txt` prints the four words and each bit's remaining error.
-4. The words are blown into the fuses, the printed bits going to trimB_4 down to trimB_0.
+A tester program starts `tclsh trim/flow.tcl --noise 20e-6 --records fuses.txt` once for a lot and talks to it through its standard input and output. `--noise` is the meter's noise for one acquisition in volts rms, and `--records` names the fuse record file, to which the flow appends one line a part. Only a measure line wants an answer. Every other line from the flow is information.
 
-The plan measures every word of every trimmed bit, 4 bits x 32 words x 2 codes plus codes 64 and 127, with one code-8 reading at words 16 serving all four bits, 255 settings in all. It can run blind. The script picks the nearest word among those measured, so a shorter plan also works if it holds words 0, 16 and 31 of each bit and the two adjacent words that bracket each target. Those words depend on the readings, and bit 9 must come first because the other targets follow it.
+| Line | From | Meaning |
+|---|---|---|
+| `part ID` | tester | starts a part, ID in letters, digits, '.', '_' and '-' |
+| `repeats N: ...` | flow | acquisitions a setting, and how N was sized |
+| `measure W9 W8 W7 W6 CODE` | flow | set trim9 to trim6 and the code, and read out once |
+| `READING` or `W9 W8 W7 W6 CODE READING` | tester | one acquisition of out in volts, alone or after its setting |
+| `words W9 W8 W7 W6 fuses BITS` | flow | blow these 20 fuses, trim9_4 first and trim6_0 last, then answer the verification's measure lines on the fused part |
+| `kept word 16 on bits ...` | flow | the sets' predictions where words returned to 16 |
+| `verified INL ... DNL ...` | flow | the verification figures |
+| `bin pass`, `bin linearity_fail` or `bin trim_error REASON` | flow | the part's bin |
+| `record LINE` | flow | the fuse record line, as appended to the records file |
 
-The script exits with status 1 and names the file, and the line where there is one, when the file is missing, a line is garbled or not numeric, a word or code is out of range, a setting is repeated or cannot serve the calibration, code 64, 127 or 8 at words 16 is missing, or a bit has fewer than two measured words. It also fails on a trim response that is not monotonic or spans less than half a step.
-
-As an example we ran it on tests/cases/contributions_linear.txt, a table of the full plan that the procedure's tests build from a linear ladder model. In that model bits 0 to 5 are 0.2% light, bits 6 to 9 weigh 63.7, 128.9, 255.3 and 513.1 LSB at word 16 with steps of 0.26, 0.24, 0.27 and 0.23 LSB a word, and the buffer adds 3.1 mV. `tclsh scripts/calibrate.tcl tests/cases/contributions_linear.txt` prints:
+This is the flow's side of the nominal linearity run at tt (trimflow.log of the bench's run folder in `signoff run signoff/thistle.toml`, extracted blocks), with the tester's answers left out and the measure lines of words 16 shortened.
 
 ```
-measurements  255
-lsb_ref       1.169540 mV, from codes 64 and 127
-full scale    1.197728 V, 1024.102 LSB_ref
-
-bit  word  fuses 4..0  error
-  9     7       00111  +0.051 LSB_ref
-  8    17       10001  +0.055 LSB_ref
-  7    11       01011  -0.057 LSB_ref
-  6    17       10001  +0.081 LSB_ref
-
-out of range  none
-unreachable   none
+part tt_0
+repeats 1: 20.0 uV rms an acquisition, 20.0 uV averaged, within the 30.0 uV a setting at which the mean and worst INL of 500 model draws stay within 0.05 LSB of the noiseless flow's
+measure 16 16 16 16 64
+measure 16 16 16 16 127
+...
+measure 16 16 16 0 72
+measure 16 16 16 31 72
+measure 16 16 16 17 72
+words 16 16 16 16 fuses 10000100001000010000
+measure 16 16 16 16 8
+...
+measure 16 16 16 16 1015
+verified INL 0.113 LSB and DNL 0.046 LSB at codes 8, 63, 64, 127, 128, 255, 256, 511, 512, 1015, the trimmed bits' carries and the end points, not every code
+bin pass
+record tt_0 16 16 16 16 10000100001000010000 pass 29
 ```
 
-The error is the bit's remaining distance from its target, which stays within about half a trim step when the target is reachable. A word of 0 or 31 is listed as out of range. A bit whose target lies beyond the span of its measured words is listed as unreachable, and it keeps a larger error, so the part's INL must be checked before it is accepted. This entry point is run by hand, and a production trim flow is not built.
+### Averaging
+
+The flow asks for each setting N times and averages the answers, with N the smallest count that brings the meter's noise divided by sqrt(N) to 30 uV or under. At 30 uV a setting, the mean and the worst INL of the flow's words over 500 draws of the model stay within 0.05 LSB of those that noiseless readings give (doc/trimflow.md, `make trimflow`). A meter of 20 uV rms therefore reads each setting once, and one of 100 uV rms twelve times, about 370 readings a part. Single draws can lose more than 0.05 LSB to noise at any level, since bit 9's target is 512 LSB_ref and so carries 11.5 times the averaged noise of codes 64 and 127.
+
+### Verification and bins
+
+Once the words are printed, the tester blows the fuses and the flow reads the fused part at codes 8, 63, 64, 127, 128, 255, 256, 511, 512 and 1015. It takes DNL at the carries of bits 6 to 9 and INL at those ten codes against the line through codes 8 and 1015. It also predicts each carry's step from its search readings at the fused words. A step further from its prediction than one trim step plus four sigma of the readings' noise means that a fuse or a word is not as recorded, or that the ladder does not add up as the search assumes. The verification checks the trimmed bits and the fuses, not every code.
+
+| Bin | When | Record |
+|---|---|---|
+| pass | verified INL at most 1.0 LSB and DNL at most 0.75 LSB, every carry rising | written |
+| linearity_fail | otherwise, with the figures on the verified line | written |
+| trim_error | a bad reading, a trim response that is not monotonic or spans less than half a step, an unreachable target, or a carry unlike its prediction | none, and the bin line gives the input line and the reason |
+
+A reading is bad in line mode when it is missing (an empty line, or the input ends), garbled, not a number, an overload (9.9e37 or OVLD) or an answer to no request (a setting other than the one asked for, or a reading before any part). A trim error ends that part only. The next `part` line starts the next part, and the records of other parts are left as they were.
+
+### Fuse record
+
+Each part that is not a trim error adds one line to the records file, which begins with a comment line of its field names when the flow creates it.
+
+| Field | Example | Meaning |
+|---|---|---|
+| part | tt_0 | the part's ID |
+| trim9 to trim6 | 16 16 16 16 | the four words in decimal |
+| fuses | 10000100001000010000 | the 20 fuse bits in blow order, trim9_4 to trim9_0, then trim8_4 to trim6_0 |
+| bin | pass | pass or linearity_fail |
+| readings | 29 | the acquisitions that the flow used for the part, verification included |
+
+### Files of readings
+
+The flow also runs from a file, `tclsh trim/flow.tcl --records fuses.txt readings.txt`. A line holds trim9 trim8 trim7 trim6 code and the reading in volts, in any order, with spaces, tabs or commas between fields and # starting a comment. `part ID` lines divide the parts, and readings before the first belong to a part named after the file. The flow averages every reading of a setting and ignores settings that it does not ask for, so the blind plan of `tclsh trim/calibrate.tcl --plan` (255 settings) serves the search. When the file lacks a setting the part ends as incomplete, with a `needs` line for each missing setting. For a plan file these are the verification settings at the fused words, which the tester measures after blowing the fuses and appends under the same part.
+
+`tclsh trim/calibrate.tcl FILE` still picks the nearest word among every word that a plan file holds, and doc/trimflow.md compares its words with the flow's.
+
+### Budget
+
+Without repeats a part costs 3 readings for the scale, 4 for the bits at word 16, 4 for words 0 and 31 of each bit, one or two more a bit where interpolation lands, and 10 for the verification, so 29 to 33 readings on a near-linear response and more where interpolation misses. Our own row trim_readings holds each of the 16 mismatch samples of the linearity bench to 40 readings at 20 uV rms.
 
 ## Model
 
@@ -114,7 +159,7 @@ The model bench fits every parameter at each corner and writes its card into mod
 
 ## Results
 
-Every figure comes from ngspice with the kit's models, in the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The blocks figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro figures come from `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C and sweeps at the corner with the words held. A cell with three figures gives tt, ss_cold and ff_hot in that order.
+Every figure comes from ngspice with the kit's models, in the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The blocks figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro figures come from `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C through the production flow with 20 uV rms of meter noise, and sweeps at the corner with the words held. Its figures come from `signoff sim signoff/thistle.toml linearity --corner tt --samples 16` and `--corner ss_cold,ff_hot --samples 0` at 86d1d92. A cell with three figures gives tt, ss_cold and ff_hot in that order.
 
 | Row | Bench | Limit | Blocks | Macro | Model |
 |---|---|---|---|---|---|
@@ -137,7 +182,8 @@ Every figure comes from ngspice with the kit's models, in the clean-clone CI run
 | smallest trim step, trim_step_min_lsb | model | at least 0.2 LSB | 0.247, 0.247, 0.247 | - | - |
 | power-down current at ff_hot, ipd_ua | pdcurrent | at most 1 uA | 0.015 | - | - |
 | supply plus reference at tt, iq_ua | current | at most 400 uA | 181.7 | - | - |
-| INL, DNL and smallest step on 16 mismatch samples at tt | linearity | 1.0, 0.75, 0 LSB | 0.231, 0.337, 0.663 | - | - |
+| INL, DNL and smallest step on 16 mismatch samples at tt | linearity | 1.0, 0.75, 0 LSB | 0.249, 0.337, 0.663 | - | - |
+| trim readings a part on 16 mismatch samples at tt, trim_readings | linearity | at most 40 | 29 to 33 | - | - |
 | INL at ss, 3.0 V, 125 C, inl_ss_hot | linearity | at most 1.0 LSB | 0.188 | - | - |
 
 The model column comes from the model bench in `signoff run signoff/thistle.toml`, which fits model/thistle_dac.va to the three extracted blocks at each corner and runs the compiled model. Its INL and DNL follow the model's own calibration at the corner, where the transistor figures hold words found at 3.3 V and 27 C. Its noise is the compiled model's .noise over the same band. The model has no bias start-up, supply current or loop of its own, so those rows have no model figure. The model row and the trim step rows judge the fit and are shown in the blocks column, where CI runs them. The trim steps of bits 6 to 9 are 0.262, 0.254, 0.249 and 0.247 LSB at tt and move by under 0.001 LSB over the corners.

@@ -1,6 +1,6 @@
 # Keeping words 16 by INL and DNL raised the worst INL
 
-The trim flow keeps word 16 on any bit where its own readings predict no worse linearity. Its first score was the larger of the predicted INL over 1.0 LSB and the predicted DNL over 0.75 LSB. Over the 500 model draws of `make trimflow` without noise the flow then left a worst INL of 0.272 LSB, where the full plan's words, chosen bit by bit with no such rule, left 0.241 LSB. On the linearity bench's mismatch sample 1 the rule moved bit 9 from word 14 to 16 on a predicted 0.129 LSB of INL, and the sweep read 0.249 LSB (`signoff sim signoff/thistle.toml linearity --corner tt --samples 16`, extracted blocks).
+The trim flow keeps word 16 on any bit where its own readings predict no worse linearity. Its first score was the larger of the predicted INL over 1.0 LSB and the predicted DNL over 0.75 LSB. Over the 500 model draws of `make trimflow` without noise the flow then left a worst INL of 0.272 LSB, where the full plan's words, chosen bit by bit with no such rule, left 0.241 LSB.
 
 ## Cause
 
