@@ -454,24 +454,6 @@ proc flowrecord::Microvolts {volts} {
     format %.0f [expr {1e6 * $volts}]
 }
 
-proc flowrecord::Sentence {items {conjunction and}} {
-    if {[llength $items] < 2} {
-        return [join $items]
-    }
-    return "[join [lrange $items 0 end-1] {, }] $conjunction [lindex $items end]"
-}
-
-proc flowrecord::Figure {row path {shown flowrecord::Lsb}} {
-    if {![dict exists $row {*}$path]} {
-        return \u2212
-    }
-    {*}$shown [dict get $row {*}$path]
-}
-
-proc flowrecord::Count {pairs item} {
-    expr {[dict exists $pairs $item] ? [dict get $pairs $item] : 0}
-}
-
 proc flowrecord::Reasons {lines what pairs} {
     upvar 1 $lines out
     dict for {kind count} $pairs {
@@ -500,10 +482,10 @@ proc flowrecord::Sizing {level noises} {
     }
     set lines {}
     if {[llength $taken]} {
-        lappend lines "With it the flow takes [Sentence $repeats] acquisitions a setting at meter noise [Sentence $taken] uV rms."
+        lappend lines "With it the flow takes [study::Sentence $repeats] acquisitions a setting at meter noise [study::Sentence $taken] uV rms."
     }
     if {[llength $refuses]} {
-        lappend lines "It refuses a meter of [Sentence $refuses or] uV rms, which would need more than its $trimflow::most_repeats acquisitions a setting."
+        lappend lines "It refuses a meter of [study::Sentence $refuses or] uV rms, which would need more than its $trimflow::most_repeats acquisitions a setting."
     }
     join $lines " "
 }
@@ -635,8 +617,8 @@ proc flowrecord::write_page {summary options} {
     set shown [lmap noise $measured {Microvolts $noise}]
     set lines {}
     lappend lines [format "A part takes on average %s acquisitions at meter noise %s uV rms, where the plan reads %d settings." \
-        [Sentence [lmap noise $measured {format %.1f [dict get $summary flow $noise readings mean]}]] \
-        [Sentence $shown] $settings]
+        [study::Sentence [lmap noise $measured {format %.1f [dict get $summary flow $noise readings mean]}]] \
+        [study::Sentence $shown] $settings]
     set gaps {}
     foreach noise $measured {
         set flow [dict get $summary flow $noise]
@@ -660,7 +642,7 @@ proc flowrecord::write_page {summary options} {
         format "%d draws at %s uV" $wordless [Microvolts $noise]
     }]
     if {[llength $failing]} {
-        lappend lines "The plan with one acquisition a setting gives no words on [Sentence $failing], since calibrate::choose refuses a response that is not monotonic from word to word."
+        lappend lines "The plan with one acquisition a setting gives no words on [study::Sentence $failing], since calibrate::choose refuses a response that is not monotonic from word to word."
     }
     lappend out [join $lines " "] ""
 
@@ -668,8 +650,8 @@ proc flowrecord::write_page {summary options} {
     lappend lines [format "Words 16 leave a mean INL of %s LSB and a worst of %s LSB." \
         [Lsb [dict get $summary nominal inl mean]] [Lsb [dict get $summary nominal inl worst]]]
     lappend lines [format "The flow's words leave the INL worse than words 16 on %s of the %d draws at meter noise %s uV rms, and the keep-16 rule changed the words on %s." \
-        [Sentence [lmap noise $measured {Figure [dict get $summary flow $noise] worse {format %d}}]] $count \
-        [Sentence $shown] [Sentence [lmap noise $measured {dict get $summary flow $noise changed}]]]
+        [study::Sentence [lmap noise $measured {Figure [dict get $summary flow $noise] worse {format %d}}]] $count \
+        [study::Sentence $shown] [study::Sentence [lmap noise $measured {dict get $summary flow $noise changed}]]]
     lappend out [join $lines " "] ""
 
     set lines {}
