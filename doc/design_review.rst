@@ -141,4 +141,4 @@ The plan was reviewed before design work, the first landed schematic was reviewe
      - No CI time budget for three more configurations and two more extracted blocks.
      - medium
      - Configurations run side by side, the buffer's and bias's fingers are merged, the DC benches read all three extractions without capacitors, the dead-bias fault runs one bench at one corner, and the attenuator fault reruns its row without a clean run of its own. With the redrawn core, the buffer and the bias return to the vss pin on their own route, the model's deck reads the route report, the function bench changes codes in 1 ps, and every configuration accepts pivots down to 1e-18 (doc/failures/driver-dc-sweep.md, model-deck-without-routes.md, function-code-ramps.md and small-pivots.md).
-     - The CI log's wall time of each configuration and each bench. A clean clone's .ci/run of 2b87b51 took 28 min 55 s, 1732 s of it make test, with signoff/thistle.toml at 1696 s (1385 s of spec and 311 s of faults), signoff/thistle_dac.toml at 279 s, and the core's, buffer's and bias's configurations at 366, 18 and 16 s, side by side. The clean clone's run of a194ef6 had failed after 4013 s in signoff/thistle.toml, with the mismatch linearity run of sample 12 and the current and model benches past their time-outs, and signoff/thistle_dac.toml at 908 s. An earlier run with attenuator8_short as a model-bench command beside its own clean run spent 474 s on faults.
+     - The CI log's wall time of each configuration and each bench. With the production trim flow in the linearity bench and fault fuse_order, a clean clone's .ci/run of f638b5c took 28 min 38 s, 1715 s of it make test, with signoff/thistle.toml at 1676 s (1276 s of spec and 398 s of faults), signoff/thistle_core.toml at 314 s, signoff/thistle_dac.toml at 253 s, and the buffer's and bias's at 26 and 22 s. Its longest benches were current (523 s) and the longest linearity run (452 s). A clean clone's .ci/run of 2b87b51 took 28 min 55 s, 1732 s of it make test, with signoff/thistle.toml at 1696 s (1385 s of spec and 311 s of faults), signoff/thistle_dac.toml at 279 s, and the core's, buffer's and bias's configurations at 366, 18 and 16 s, side by side. The clean clone's run of a194ef6 had failed after 4013 s in signoff/thistle.toml, with the mismatch linearity run of sample 12 and the current and model benches past their time-outs, and signoff/thistle_dac.toml at 908 s. An earlier run with attenuator8_short as a model-bench command beside its own clean run spent 474 s on faults.
