@@ -49,7 +49,7 @@ Each block is one hand-written SPICE file under ip/ and is drawn by a Magic scri
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). They come from the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The blocks columns are `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro columns are `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C through the production flow, with 20 uV rms of meter noise, and sweeps at the corner with the words held. Its rows and figures come from `signoff sim signoff/thistle.toml linearity --corner tt --samples 16` and `--corner ss_cold,ff_hot --samples 0` at 86d1d92, which read the same as the CI run wherever the words stayed at 16. Schematic figures were not rerun on the redrawn core.
+Every figure below comes from ngspice with the kit's models at the corners of signoff/thistle.toml (tt is 3.3 V and 27 C, ss_cold is ss at 3.0 V and -40 C with worst-case passives, ff_hot is ff at 3.6 V and 125 C with best-case passives). They come from the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The blocks columns are `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro columns are `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C through the production flow, with 20 uV rms of meter noise, and sweeps at the corner with the words held. Its rows and figures come from the clean-clone CI run of `make test` at f638b5c, which adds the flow. Schematic figures were not rerun on the redrawn core.
 
 | Row | Limit | tt blocks | ss_cold blocks | ff_hot blocks | tt macro | ss_cold macro | ff_hot macro |
 |---|---|---|---|---|---|---|---|

@@ -85,7 +85,7 @@ A tester program starts `tclsh trim/flow.tcl --noise 20e-6 --records fuses.txt` 
 | `bin pass`, `bin linearity_fail` or `bin trim_error REASON` | flow | the part's bin |
 | `record LINE` | flow | the fuse record line, as appended to the records file |
 
-This is the flow's side of the nominal linearity run at tt (trimflow.log of the bench's run folder in `signoff run signoff/thistle.toml`, extracted blocks), with the tester's answers left out and the measure lines of words 16 shortened.
+This is the flow's side of the nominal linearity run at tt (trimflow.log of the bench's run folder in `signoff run signoff/thistle.toml`, clean-clone CI run at f638b5c, extracted blocks), with the tester's answers left out and the measure lines of words 16 shortened.
 
 ```
 part tt_0
@@ -159,7 +159,7 @@ The model bench fits every parameter at each corner and writes its card into mod
 
 ## Results
 
-Every figure comes from ngspice with the kit's models, in the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The blocks figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro figures come from `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C through the production flow with 20 uV rms of meter noise, and sweeps at the corner with the words held. Its figures come from `signoff sim signoff/thistle.toml linearity --corner tt --samples 16` and `--corner ss_cold,ff_hot --samples 0` at 86d1d92. A cell with three figures gives tt, ss_cold and ff_hot in that order.
+Every figure comes from ngspice with the kit's models, in the clean-clone CI run of `make test` at 2b87b51, on the redrawn core. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives). The blocks figures come from `signoff run signoff/thistle.toml`, where thistle_core, thistle_buffer and thistle_bias are their Magic extractions with parallel fingers merged. The macro figures come from `signoff run signoff/thistle_dac.toml`, the assembled macro's flat extraction with its top routes. The linearity bench trims at 3.3 V and 27 C through the production flow with 20 uV rms of meter noise, and sweeps at the corner with the words held. Its figures come from the clean-clone CI run of `make test` at f638b5c, which adds the flow. A cell with three figures gives tt, ss_cold and ff_hot in that order.
 
 | Row | Bench | Limit | Blocks | Macro | Model |
 |---|---|---|---|---|---|
