@@ -15,7 +15,7 @@ The ports are those of the top level, thistle_dac.
 | vref | input | 1.2 V reference, from a source of 1 ohm or less |
 | out | output | buffered ladder voltage into up to 10 pF, pulled to vss in power-down |
 | pd | input | power-down, active high |
-| code0 to code9 | input | DAC code, code0 the least significant bit, static CMOS levels |
+| code0 to code9 | input | DAC code, code0 the least significant bit, static CMOS levels, the glitch figures assuming edges of about 11 ns |
 | trim6_0 to trim6_4 | input | calibration word of bit 6, trim6_0 the least significant bit |
 | trim7_0 to trim7_4 | input | calibration word of bit 7 |
 | trim8_0 to trim8_4 | input | calibration word of bit 8 |
@@ -188,8 +188,6 @@ Every figure comes from ngspice with the kit's models, in the clean-clone CI run
 
 The model column comes from the model bench in `signoff run signoff/thistle.toml`, which fits model/thistle_dac.va to the three extracted blocks at each corner and runs the compiled model. Its INL and DNL follow the model's own calibration at the corner, where the transistor figures hold words found at 3.3 V and 27 C. Its noise is the compiled model's .noise over the same band. The model has no bias start-up, supply current or loop of its own, so those rows have no model figure. The model row and the trim step rows judge the fit and are shown in the blocks column, where CI runs them. The trim steps of bits 6 to 9 are 0.262, 0.254, 0.249 and 0.247 LSB at tt and move by under 0.001 LSB over the corners.
 
-The drivers break before they make, so the carry from 511 to 512 and back no longer drives the ladder node from vref and vss at once. The carry's peak at out is 4.8, 5.4 and 5.1 mV on the blocks.
-
 Each drawn block meets its own row on its extraction alone, with zero DRC errors and an LVS match.
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | Area |
@@ -209,6 +207,8 @@ These printed figures of the same run are held by no row.
 | carry peak, glitch_peak_mv | step | 4.8 mV | 5.4 mV | 5.1 mV |
 | lowest rejection up to 10 MHz, codes 512 and 1015, psrr_min_db | psrr | 39.0 dB | 38.1 dB | 40.5 dB |
 | rejection at 100 kHz at code 64, psrr_100k_code64_db | psrr | 64.4 dB | 67.5 dB | 60.4 dB |
+
+The drivers break before they make, so the carry from 511 to 512 and back no longer drives the ladder node from vref and vss at once. The step bench drives every code pin through 1 kOhm into 5 pF, which gives edges of about 11 ns, and its step overshoot, carry glitch and carry peak figures hold for that drive. Faster code edges raise them, and with 2 ns code edges the carry's glitch on the macro's flat extraction exceeds its 1 nV s limit at ss_cold.
 
 ## Gain error and offset
 
