@@ -92,7 +92,7 @@ At tt the phase margin is the worst of codes 8 (90.0 deg), 512 (80.6 deg) and 10
 
 The wake bench also prints how far out rises before vdd reaches 3.0 V on a supply ramp, which no row holds. At code 64 on the 10 us ramp it reaches 402, 494 and 269 mV above its final value at tt, ss_cold and ff_hot, near vdd = 1.9 V, as the bias turns on. The step bench, which drives every code pin through 1 kOhm into 5 pF for edges of about 11 ns, prints the full-scale settling (2.98, 2.90 and 3.47 us on 8 to 1015 and back) and the carry's peak (4.8, 5.4 and 5.1 mV), and the psrr bench the lowest rejection up to 10 MHz (39.0, 38.1 and 40.5 dB) and code 64 at 100 kHz (64.4, 67.5 and 60.4 dB).
 
-The step overshoot, carry glitch and carry peak figures hold for that code drive. Faster code edges raise them, and with 2 ns code edges the carry's glitch on the macro's flat extraction exceeds 1 nV s at ss_cold.
+The step overshoot, carry glitch and carry peak figures hold for that code drive. Faster code edges raise them, and 2 ns code edges take the carry's glitch on the macro's flat extraction over 1 nV s at ss_cold, in a scratch run of the step bench that the datasheet's Results describe.
 
 Against the first design, the 60 uA output stage and the smaller input pair raised INL at ff_hot and noise at tt, and the supply current from 160.4 to 181.7 uA. Holding the output gate high in power-down lets code 8 take about 10 us to settle after pd release, where the output stage has least gain, so the function bench, which reads code 8 10 us after release, reads 0.347 LSB at tt where the first design read 0.063 LSB.
 

@@ -208,7 +208,7 @@ These printed figures of the same run are held by no row.
 | lowest rejection up to 10 MHz, codes 512 and 1015, psrr_min_db | psrr | 39.0 dB | 38.1 dB | 40.5 dB |
 | rejection at 100 kHz at code 64, psrr_100k_code64_db | psrr | 64.4 dB | 67.5 dB | 60.4 dB |
 
-The drivers break before they make, so the carry from 511 to 512 and back no longer drives the ladder node from vref and vss at once. The step bench drives every code pin through 1 kOhm into 5 pF, which gives edges of about 11 ns, and its step overshoot, carry glitch and carry peak figures hold for that drive. Faster code edges raise them, and with 2 ns code edges the carry's glitch on the macro's flat extraction exceeds its 1 nV s limit at ss_cold.
+The drivers break before they make, so the carry from 511 to 512 and back no longer drives the ladder node from vref and vss at once. The step bench drives every code pin through 1 kOhm into 5 pF, which gives edges of about 11 ns, and its step overshoot, carry glitch and carry peak figures hold for that drive. Faster code edges raise them, and 2 ns code edges take the carry's glitch over its 1 nV s limit at ss_cold. A scratch run of the step bench on the macro's flat extraction at ss_cold, with every code pin driven through 200 ohm into 5 pF (edges of about 2 ns), read 1.32 nV s and a peak of 11.2 mV on the carry from 511 to 512. That run is not part of CI.
 
 ## Gain error and offset
 
