@@ -54,6 +54,13 @@ proc tap {kind x0 y x1} {
     rect m1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
 }
 
+# A vertical p+ tap strip, half wide either side of x.
+proc column_tap {x y0 y1 {half 0.4}} {
+    rect psd [expr {$x - $half}] [expr {$y0 - 0.4}] [expr {$x + $half}] [expr {$y1 + 0.4}]
+    rect psc [expr {$x - $half + 0.1}] [expr {$y0 + 0.2}] [expr {$x + $half - 0.1}] [expr {$y1 - 0.2}]
+    rect m1 [expr {$x - $half + 0.15}] $y0 [expr {$x + $half - 0.15}] $y1
+}
+
 # CELLS
 # The kit's rppd PCell is read as it is, which keeps its EXTBlock.
 gds readonly true
@@ -192,9 +199,16 @@ set block_right 103.5
 tap p $ring_left $ring_bottom $block_right
 tap p $ring_left $ring_top $ring_right
 foreach x [list $ring_left $ring_right] {
-    rect psd [expr {$x - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$x + 0.4}] [expr {$ring_top + 0.4}]
-    rect psc [expr {$x - 0.3}] [expr {$ring_bottom + 0.2}] [expr {$x + 0.3}] [expr {$ring_top - 0.2}]
-    rect m1 [expr {$x - 0.25}] $ring_bottom [expr {$x + 0.25}] $ring_top
+    column_tap $x $ring_bottom $ring_top
+}
+
+# Run a tap up each gap between unit columns, from the ring's foot to the
+# top of the array. The ring alone leaves the middle units up to 25 um from
+# a substrate tie, over the kit's 20 um latch-up limit, while the NMOS row
+# lies near enough to the ring's top. A tap 0.5 um wide keeps the kit's
+# 0.27 um from the thick oxide on both sides of its gap.
+foreach x $ng_spines {
+    column_tap $x $ring_bottom [expr {[lindex $row_y end] + $pair_w / 2.0}] 0.25
 }
 
 # Each dummy reaches the ring on Metal1.

@@ -153,7 +153,7 @@ thistle_buffer is drawn by layout/thistle_buffer.tcl, which reads every transist
 
 ![thistle_buffer layout](doc/thistle_buffer_layout.png)
 
-thistle_bias is drawn by layout/thistle_bias.tcl. The pair is a 3 x 3 array of eight-finger units with xmn1 in the middle and the eight units of xmn2 around it, dummies at the row ends and a p+ ring around the array. The PMOS mirror is interleaved with xmp2 at the centre and xmp1 and xmout one finger either side. The resistor is the kit's rppd PCell. The block is about 104 x 59 um.
+thistle_bias is drawn by layout/thistle_bias.tcl. The pair is a 3 x 3 array of eight-finger units with xmn1 in the middle and the eight units of xmn2 around it, dummies at the row ends and a p+ ring around the array. A p+ tap on vss runs up each of the two gaps between unit columns, so that no n+ diffusion in the array lies more than 20 um from a substrate tie. The PMOS mirror is interleaved with xmp2 at the centre and xmp1 and xmout one finger either side. The resistor is the kit's rppd PCell. The block is about 104 x 59 um.
 
 ![thistle_bias layout](doc/thistle_bias_layout.png)
 

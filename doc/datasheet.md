@@ -268,4 +268,4 @@ The drawn thistle_buffer, with the well-filter and Miller capacitors over the ci
 
 ![thistle_bias layout](thistle_bias_layout.png)
 
-The drawn thistle_bias, with the 1:8 pair as a 3 x 3 array inside its ring.
+The drawn thistle_bias, with the 1:8 pair as a 3 x 3 array inside its ring and a substrate tap in each gap between unit columns.
