@@ -153,7 +153,7 @@ thistle_buffer is drawn by layout/thistle_buffer.tcl, which reads every transist
 
 ![thistle_buffer layout](doc/thistle_buffer_layout.png)
 
-thistle_bias is drawn by layout/thistle_bias.tcl. The pair is a 3 x 3 array of eight-finger units with xmn1 in the middle and the eight units of xmn2 around it, dummies at the row ends and a p+ ring around the array. A p+ tap on vss runs up each of the two gaps between unit columns, so that no n+ diffusion in the array lies more than 20 um from a substrate tie. The PMOS mirror is interleaved with xmp2 at the centre and xmp1 and xmout one finger either side. The resistor is the kit's rppd PCell. The block is about 104 x 59 um.
+thistle_bias is drawn by layout/thistle_bias.tcl. The pair is a 3 x 3 array of eight-finger units with xmn1 in the middle and the eight units of xmn2 around it, dummies at the row ends and a p+ ring around the array. A p+ tap on vss runs up each of the two gaps between unit columns, which brings the middle units within the kit's 20 um latch-up spacing of a tie. Sign-off's DRC judges that spacing only for each diffusion shape as a whole. A scratch KLayout run that checks every part of each diffusion, not part of CI, puts the farthest n+ diffusion of the block 9.83 um from a tie (doc/failures/bias-array-latch-up-spacing.md). The PMOS mirror is interleaved with xmp2 at the centre and xmp1 and xmout one finger either side. The resistor is the kit's rppd PCell. The block is about 104 x 59 um.
 
 ![thistle_bias layout](doc/thistle_bias_layout.png)
 
